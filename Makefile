@@ -1,0 +1,54 @@
+# ==============================================================================
+# Makefile - netlists, logic and checks of the ortolan SAR ADC
+# ==============================================================================
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+XSCHEM     ?= xschem
+YOSYS      ?= yosys
+CELLS      := sar_bootstrap cdac_array cdac_switch cdac_reset comparator ready_loop
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+LOGIC      := build/logic/sar_logic.spice
+CONFIG     := signoff/ortolan.toml
+KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists logic test signoff conversion clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt; the project simulates it as a real one
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	sed -i -e 's/^\*+ /+ /' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	grep -q '^\.subckt $* ' $@
+
+logic: $(LOGIC)
+
+build/logic/sar_logic.v: rtl/*.sv flow/synth.tcl
+	@mkdir -p build/logic
+	$(YOSYS) -q -l build/logic/synth.log -c flow/synth.tcl
+
+$(LOGIC): build/logic/sar_logic.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_CELLS) $@
+
+build/.python-packages: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: build/.python-packages
+	$(PYTHON) -m pytest -q tests
+
+signoff: all build/.python-packages
+	signoff run $(CONFIG)
+
+conversion: all build/.python-packages
+	signoff sim $(CONFIG) conversion --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+* conversion.sp - whole-macro conversion of nine held inputs
+*
+* Supply ramp with empty boot capacitors and reset asserted, then nine conversions at
+* 400 kS/s (1 us track, 1.5 us convert). The first is the start-up conversion; the other
+* eight are judged by scripts/conversion_post.py, which also scales power to 100 kS/s.
+
+.param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
+.param lsb={2.0/1024}
+.param vd0={0.37*lsb}
+.param vd1={0.93+0.37*lsb}  vd2={-0.93+0.37*lsb}
+.param vd3={0.66+0.37*lsb}  vd4={-0.66+0.37*lsb}
+.param vd5={0.40+0.37*lsb}  vd6={-0.40+0.37*lsb}
+.param vd7={0.13+0.37*lsb}  vd8={-0.13+0.37*lsb}
+.param test_en=0 tcap3=0 tcap2=0 tcap1=0 tcap0=0
+
+.include ../spice/ortolan_sar.spice
+.include ../build/xschem/sar_bootstrap.spice
+.include ../build/xschem/cdac_array.spice
+.include ../build/xschem/cdac_switch.spice
+.include ../build/xschem/cdac_reset.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/ready_loop.spice
+.include ../build/logic/sar_logic.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+vvdd   vdd   0 pwl(0 0 200n {vdd})
+vvrefp refp  0 pwl(0 0 200n {vrefp})
+vvrefn refn  0 {vrefn}
+vvcm   cm    0 pwl(0 0 200n {vcm})
+rrefp  refp  vrefp 20
+rrefn  refn  vrefn 20
+rcm    cm    vcm   20
+
+* ------------------------------------------------------------------------------
+* Held inputs, each set 50 ns after the clock starts tracking
+* ------------------------------------------------------------------------------
+
+vsp vsp 0 pwl(0 {vcm+vd0/2} 2.55u {vcm+vd0/2} 2.551u {vcm+vd1/2} 5.05u {vcm+vd1/2} 5.051u {vcm+vd2/2}
++ 7.55u {vcm+vd2/2} 7.551u {vcm+vd3/2} 10.05u {vcm+vd3/2} 10.051u {vcm+vd4/2} 12.55u {vcm+vd4/2} 12.551u {vcm+vd5/2}
++ 15.05u {vcm+vd5/2} 15.051u {vcm+vd6/2} 17.55u {vcm+vd6/2} 17.551u {vcm+vd7/2} 20.05u {vcm+vd7/2} 20.051u {vcm+vd8/2})
+vsn vsn 0 pwl(0 {vcm-vd0/2} 2.55u {vcm-vd0/2} 2.551u {vcm-vd1/2} 5.05u {vcm-vd1/2} 5.051u {vcm-vd2/2}
++ 7.55u {vcm-vd2/2} 7.551u {vcm-vd3/2} 10.05u {vcm-vd3/2} 10.051u {vcm-vd4/2} 12.55u {vcm-vd4/2} 12.551u {vcm-vd5/2}
++ 15.05u {vcm-vd5/2} 15.051u {vcm-vd6/2} 17.55u {vcm-vd6/2} 17.551u {vcm-vd7/2} 20.05u {vcm-vd7/2} 20.051u {vcm-vd8/2})
+rsp vsp vinp 500
+rsn vsn vinn 500
+
+* ------------------------------------------------------------------------------
+* Clock, reset and test pins
+* ------------------------------------------------------------------------------
+
+vclk  clks  0 pwl(0 0 200n {vdd} 1u {vdd} 1.0002u 0 2.5u 0 2.5002u {vdd} 3.5u {vdd} r=1u)
+vrst  rsts  0 pwl(0 0 400n 0 400.2n {vdd})
+rclk  clks  clk   200
+rrst  rsts  rst_n 200
+vten  tens  0 {test_en*vdd}
+vtc3  tc3s  0 {tcap3*vdd}
+vtc2  tc2s  0 {tcap2*vdd}
+vtc1  tc1s  0 {tcap1*vdd}
+vtc0  tc0s  0 {tcap0*vdd}
+rten  tens  ten   200
+rtc3  tc3s  tc3   200
+rtc2  tc2s  tc2   200
+rtc1  tc1s  tc1   200
+rtc0  tc0s  tc0   200
+
+* ------------------------------------------------------------------------------
+* Macro and its pin loads
+* ------------------------------------------------------------------------------
+
+xdut vinp vinn vrefp vrefn vcm vdd 0 clk rst_n ten tc3 tc2 tc1 tc0
++ dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done test_sign ortolan_sar
+
+cl11 dout11 0 20f
+cl10 dout10 0 20f
+cl9  dout9  0 20f
+cl8  dout8  0 20f
+cl7  dout7  0 20f
+cl6  dout6  0 20f
+cl5  dout5  0 20f
+cl4  dout4  0 20f
+cl3  dout3  0 20f
+cl2  dout2  0 20f
+cl1  dout1  0 20f
+cl0  dout0  0 20f
+cld  done   0 20f
+cls  test_sign 0 20f
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+tran 5n 22.6u
+wrdata conversion.dat v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+rusage totcputime
+.endc
+.end

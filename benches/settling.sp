@@ -1,0 +1,103 @@
+* settling.sp - MSB cycle settling within the loop's own delay
+*
+* The analog front converts one sample of +0.90 V. Two kit flip-flops stand for the logic's
+* MSB pair (dn1 <= DECP, up1 <= DECN on BITCLK), so the MSB switches when the logic would.
+* The differential top voltage at the second comparison is held against its value one cycle
+* later, by which time the array has long settled.
+
+.param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
+.param lsb={2.0/1024}
+.param vdin=0.9
+
+.include ../build/xschem/sar_bootstrap.spice
+.include ../build/xschem/cdac_array.spice
+.include ../build/xschem/cdac_switch.spice
+.include ../build/xschem/cdac_reset.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/ready_loop.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+* ------------------------------------------------------------------------------
+* Supplies, references and input
+* ------------------------------------------------------------------------------
+
+vvdd   vdd   0 {vdd}
+vvrefp refp  0 {vrefp}
+vvrefn refn  0 {vrefn}
+vvcm   cm    0 {vcm}
+rrefp  refp  vrefp 20
+rrefn  refn  vrefn 20
+rcm    cm    vcm   20
+vsp    vsp   0 {vcm+vdin/2}
+vsn    vsn   0 {vcm-vdin/2}
+rsp    vsp   vinp  500
+rsn    vsn   vinn  500
+
+* ------------------------------------------------------------------------------
+* Sampling clock and the logic's phases
+* ------------------------------------------------------------------------------
+
+vclk   clks  0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
+vrstl  rstls 0 pwl(0 {vdd} 1.003u {vdd} 1.0032u 0)
+vrstb  rstbs 0 pwl(0 0 1.003u 0 1.0032u {vdd})
+vconv  convs 0 pwl(0 0 1.003u 0 1.0032u {vdd})
+rclk   clks  clk     200
+rrstl  rstls rstl    200
+rrstb  rstbs rstb    200
+rconv  convs conv_en 200
+
+* ------------------------------------------------------------------------------
+* Analog front
+* ------------------------------------------------------------------------------
+
+xbootp vinp topp clk vdd 0 sar_bootstrap
+xbootn vinn topn clk vdd 0 sar_bootstrap
+xarray topp topn lsbp lsbn bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11
++ bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 vcm 0 cdac_array
+xreset rstl lsbp lsbn vcm vdd 0 cdac_reset
+xcomp  topp topn clkc xp xn decp decn vdd 0 comparator
+xloop  xp xn conv_en clkc bitclk vdd 0 ready_loop
+
+* MSB pair driven as the logic drives it
+xdn1   dn1 dn1_b bitclk decp rstb vdd 0 sg13g2_dfrbp_1
+xup1   up1 up1_b bitclk decn rstb vdd 0 sg13g2_dfrbp_1
+xswp1  up1 dn1 bp1 vrefp vcm vrefn vdd 0 cdac_switch
+xswn1  dn1 up1 bn1 vrefp vcm vrefn vdd 0 cdac_switch
+
+* the other plates stay at VCM
+xswp2  0 0 bp2  vrefp vcm vrefn vdd 0 cdac_switch
+xswp3  0 0 bp3  vrefp vcm vrefn vdd 0 cdac_switch
+xswp4  0 0 bp4  vrefp vcm vrefn vdd 0 cdac_switch
+xswp5  0 0 bp5  vrefp vcm vrefn vdd 0 cdac_switch
+xswp6  0 0 bp6  vrefp vcm vrefn vdd 0 cdac_switch
+xswp7  0 0 bp7  vrefp vcm vrefn vdd 0 cdac_switch
+xswp8  0 0 bp8  vrefp vcm vrefn vdd 0 cdac_switch
+xswp9  0 0 bp9  vrefp vcm vrefn vdd 0 cdac_switch
+xswp10 0 0 bp10 vrefp vcm vrefn vdd 0 cdac_switch
+xswp11 0 0 bp11 vrefp vcm vrefn vdd 0 cdac_switch
+xswn2  0 0 bn2  vrefp vcm vrefn vdd 0 cdac_switch
+xswn3  0 0 bn3  vrefp vcm vrefn vdd 0 cdac_switch
+xswn4  0 0 bn4  vrefp vcm vrefn vdd 0 cdac_switch
+xswn5  0 0 bn5  vrefp vcm vrefn vdd 0 cdac_switch
+xswn6  0 0 bn6  vrefp vcm vrefn vdd 0 cdac_switch
+xswn7  0 0 bn7  vrefp vcm vrefn vdd 0 cdac_switch
+xswn8  0 0 bn8  vrefp vcm vrefn vdd 0 cdac_switch
+xswn9  0 0 bn9  vrefp vcm vrefn vdd 0 cdac_switch
+xswn10 0 0 bn10 vrefp vcm vrefn vdd 0 cdac_switch
+xswn11 0 0 bn11 vrefp vcm vrefn vdd 0 cdac_switch
+
+* ------------------------------------------------------------------------------
+* Measures
+* ------------------------------------------------------------------------------
+
+.tran 0.05n 1.4u
+.meas tran t_msb    when v(bitclk)={vdd/2} rise=1
+.meas tran t_second when v(clkc)={vdd/2} rise=2
+.meas tran t_third  when v(clkc)={vdd/2} rise=3
+.meas tran vd_second find v(topp,topn) at=t_second
+.meas tran vd_third  find v(topp,topn) at=t_third
+.meas tran settling_ns param='(t_second-t_msb)*1e9'
+.meas tran msb_error_lsb param='abs(vd_second-vd_third)/lsb'
+.end

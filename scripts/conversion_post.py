@@ -1,0 +1,113 @@
+# ==============================================================================
+# conversion_post.py - codes, error, timing and power of the conversion bench
+# ==============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sar  # noqa: E402
+
+RATE = 100e3
+OUTPUTS = [f"v(dout{bit})" for bit in range(11, -1, -1)]
+SOURCES = {"vdd": ("v(vdd)", "i(vvdd)"), "vrefp": ("v(refp)", "i(vvrefp)"), "vcm": ("v(cm)", "i(vvcm)")}
+QUIET_AFTER_TRACK = 0.5e-6
+QUIET_BEFORE_SAMPLE = 20e-9
+
+
+def conversions(wave):
+    """One record per falling CLK edge: sampling time, input, decisions and conversion time."""
+    time = wave["time"]
+    threshold = wave["v(vdd)"][-1] / 2
+    falls = sar.crossings(time, wave["v(clk)"], threshold, rising=False)
+    rises = sar.crossings(time, wave["v(clk)"], threshold, rising=True)
+    dones = sar.crossings(time, wave["v(done)"], threshold, rising=True)
+    found = []
+    for fall in falls:
+        after = rises[rises > fall]
+        end = after[0] if after.size else time[-1]
+        done = dones[(dones > fall) & (dones < end)]
+        record = {"sample": fall, "end": end, "vin": sar.value_at(time, wave["v(vsp)"] - wave["v(vsn)"], fall)}
+        if done.size:
+            when = (done[0] + end) / 2
+            record["bits"] = np.array([sar.value_at(time, wave[name], when) > threshold for name in OUTPUTS], int)
+            record["time"] = done[0] - fall
+            if "v(test_sign)" in wave:
+                record["negative"] = bool(sar.value_at(time, wave["v(test_sign)"], when) > threshold)
+        found.append(record)
+    return found
+
+
+def power(wave, records):
+    """Supply power at 100 kS/s for each source, from whole bench periods and a quiet tracking window."""
+    time = wave["time"]
+    if len(records) < 3:
+        raise ValueError("power needs at least three conversions")
+    start, stop = records[1]["sample"], records[-1]["sample"]
+    periods = len(records) - 2
+    quiet = (records[-2]["end"] + QUIET_AFTER_TRACK, records[-1]["sample"] - QUIET_BEFORE_SAMPLE)
+    split = {}
+    for name, (volts, amps) in SOURCES.items():
+        delivered = -wave[volts] * wave[amps]
+        static = sar.mean_over(time, delivered, *quiet)
+        energy = (sar.mean_over(time, delivered, start, stop) - static) * (stop - start) / periods
+        split[name] = abs(energy * RATE + static)
+    return split
+
+
+def cpu_seconds(folder):
+    log = Path(folder) / "run.log"
+    if not log.exists():
+        return None
+    found = re.findall(r"Total CPU time \(seconds\) = (\S+)", log.read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
+def main(folder):
+    wanted = ["v(clk)", "v(done)", "v(vsp)", "v(vsn)", *OUTPUTS] + [name for pair in SOURCES.values() for name in pair]
+    wave = sar.read_wrdata(Path(folder) / "conversion.dat", list(dict.fromkeys(wanted)))
+    records = conversions(wave)
+    if len(records) != 9:
+        raise SystemExit(f"conversion_post: expected 9 conversions, found {len(records)}")
+
+    # start-up conversion
+    first = records[0]
+    print(f"startup_done = {int('bits' in first)}")
+    if "bits" in first:
+        print(f"startup_code_lsb = {sar.reconstruct(first['bits']):.3f}")
+        print(f"startup_conv_time_ns = {first['time'] * 1e9:.3f}")
+
+    # judged conversions
+    judged = records[1:]
+    missing = sum("bits" not in record for record in judged)
+    print(f"conversions_missing = {missing}")
+    if missing:
+        print("note: a conversion that never raised DONE counts as a full-scale error")
+        error = 1024.0
+    else:
+        codes = np.array([sar.reconstruct(record["bits"]) for record in judged])
+        ideal = np.array([record["vin"] for record in judged]) / sar.LSB
+        error, gain, offset = sar.best_fit_error(codes, ideal)
+        print(f"gain = {gain:.5f}")
+        print(f"offset_lsb = {offset:.3f}")
+        print(f"reach_v = {sar.FULL_CODE / gain * sar.LSB:.4f}")
+        for index, code in enumerate(codes, start=1):
+            print(f"code{index}_lsb = {code:.1f}")
+        print(f"conv_time_ns = {max(record['time'] for record in judged) * 1e9:.3f}")
+    print(f"code_error_lsb = {error:.4f}")
+
+    # power at 100 kS/s
+    split = power(wave, records)
+    for name, watts in split.items():
+        print(f"power_{name}_uw = {watts * 1e6:.4f}")
+    print(f"power_uw = {sum(split.values()) * 1e6:.4f}")
+    if (seconds := cpu_seconds(folder)) is not None:
+        print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])

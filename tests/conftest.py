@@ -1,0 +1,8 @@
+# ==============================================================================
+# conftest.py - test set-up for the measurement scripts
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
