@@ -4,6 +4,11 @@
 * 400 kS/s (1 us track, 1.5 us convert). The first is the start-up conversion; the other
 * eight are judged by scripts/conversion_post.py, which also scales power to 100 kS/s.
 
+* Newton tolerances loosened to 10 uV and 100 pA, and a 1 Tohm shunt on every node:
+* with the defaults the run stopped on 'timestep too small' at a reference rail.
+* Both are far below what the figures resolve (1 LSB is 1.95 mV).
+.options rshunt=1e12 vntol=1e-5 abstol=1e-10
+
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
 .param lsb={2.0/1024}
 .param vd0={0.37*lsb}

@@ -5,6 +5,10 @@
 * The differential top voltage at the second comparison is held against its value one cycle
 * later, by which time the array has long settled.
 
+* A 1 Tohm shunt on every node stops the timestep collapse on the reference rails
+* seen without it. It adds 0.5 pA to a node at VCM, far below the switch leakage.
+.options rshunt=1e12
+
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
 .param lsb={2.0/1024}
 .param vdin=0.9
@@ -23,15 +27,16 @@
 * Supplies, references and input
 * ------------------------------------------------------------------------------
 
-vvdd   vdd   0 {vdd}
-vvrefp refp  0 {vrefp}
+* Supplies ramp from zero, because the operating point with them up did not converge.
+vvdd   vdd   0 pwl(0 0 200n {vdd})
+vvrefp refp  0 pwl(0 0 200n {vrefp})
 vvrefn refn  0 {vrefn}
-vvcm   cm    0 {vcm}
+vvcm   cm    0 pwl(0 0 200n {vcm})
 rrefp  refp  vrefp 20
 rrefn  refn  vrefn 20
 rcm    cm    vcm   20
-vsp    vsp   0 {vcm+vdin/2}
-vsn    vsn   0 {vcm-vdin/2}
+vsp    vsp   0 pwl(0 0 200n {vcm+vdin/2})
+vsn    vsn   0 pwl(0 0 200n {vcm-vdin/2})
 rsp    vsp   vinp  500
 rsn    vsn   vinn  500
 
@@ -39,8 +44,8 @@ rsn    vsn   vinn  500
 * Sampling clock and the logic's phases
 * ------------------------------------------------------------------------------
 
-vclk   clks  0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
-vrstl  rstls 0 pwl(0 {vdd} 1.003u {vdd} 1.0032u 0)
+vclk   clks  0 pwl(0 0 200n {vdd} 1u {vdd} 1.0002u 0)
+vrstl  rstls 0 pwl(0 0 200n {vdd} 1.003u {vdd} 1.0032u 0)
 vrstb  rstbs 0 pwl(0 0 1.003u 0 1.0032u {vdd})
 vconv  convs 0 pwl(0 0 1.003u 0 1.0032u {vdd})
 rclk   clks  clk     200
@@ -92,12 +97,17 @@ xswn11 0 0 bn11 vrefp vcm vrefn vdd 0 cdac_switch
 * Measures
 * ------------------------------------------------------------------------------
 
-.tran 0.05n 1.4u
-.meas tran t_msb    when v(bitclk)={vdd/2} rise=1
-.meas tran t_second when v(clkc)={vdd/2} rise=2
-.meas tran t_third  when v(clkc)={vdd/2} rise=3
-.meas tran vd_second find v(topp,topn) at=t_second
-.meas tran vd_third  find v(topp,topn) at=t_third
-.meas tran settling_ns param='(t_second-t_msb)*1e9'
-.meas tran msb_error_lsb param='abs(vd_second-vd_third)/lsb'
+.control
+tran 1n 1.4u
+let half = vecmax(v(vdd)) / 2
+meas tran t_msb    when v(bitclk)=$&half rise=1
+meas tran t_second when v(clkc)=$&half rise=2
+meas tran t_third  when v(clkc)=$&half rise=3
+let settling_ns = (t_second - t_msb) * 1e9
+let vtopd = v(topp) - v(topn)
+meas tran vd_second find vtopd at=$&t_second
+meas tran vd_third  find vtopd at=$&t_third
+let msb_error_lsb = abs(vd_second - vd_third) / (2.0 / 1024)
+print settling_ns msb_error_lsb
+.endc
 .end

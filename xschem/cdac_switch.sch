@@ -13,7 +13,7 @@ C {iopin.sym} -200 -40 0 0 {name=p5 lab=VCM}
 C {iopin.sym} -200 0 0 0 {name=p6 lab=VREFN}
 C {iopin.sym} -200 40 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 80 0 0 {name=p8 lab=VSS}
-C {sym/pfet.sym} 200 200 0 0 {name=M1 w=4u l=0.13u ng=2 as=1.36p ad=0.38p ps=9.36u pd=0.38u model=sg13_lv_pmos spiceprefix=X}
+C {sym/pfet.sym} 200 200 0 0 {name=M1 w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 180 200 0 1 {name=l2 sig_type=std_logic lab=up_bar}
 C {lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=VREFP}
@@ -25,18 +25,18 @@ C {lab_pin.sym} 440 200 0 1 {name=l6 sig_type=std_logic lab=down}
 C {lab_pin.sym} 480 230 0 0 {name=l7 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 480 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {VREFN switch: MSB settling at slow} 400 245 0 0 0.25 0.25 {}
-C {sym/nfet.sym} 720 200 0 0 {name=M3 w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 720 200 0 0 {name=M3 w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 170 0 0 {name=l9 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 700 200 0 1 {name=l10 sig_type=std_logic lab=common}
 C {lab_pin.sym} 740 230 0 0 {name=l11 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 740 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {VCM gate: settles within track} 660 245 0 0 0.25 0.25 {}
-C {sym/pfet.sym} 980 200 0 0 {name=M4 w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X}
+T {VCM gate: W=4u, weak at slow near VCM; a narrower one left a 4 ns tail on the top plates} 660 245 0 0 0.25 0.25 {}
+C {sym/pfet.sym} 980 200 0 0 {name=M4 w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l13 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 960 200 0 1 {name=l14 sig_type=std_logic lab=common_late_bar}
 C {lab_pin.sym} 1000 230 0 0 {name=l15 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1000 200 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {VCM gate: PMOS half} 920 245 0 0 0.25 0.25 {}
+T {VCM gate: PMOS half, nearly off at slow} 920 245 0 0 0.25 0.25 {}
 C {sym/pfet.sym} 1240 200 0 0 {name=M5 w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 0 {name=l17 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 1220 200 0 1 {name=l18 sig_type=std_logic lab=UP}

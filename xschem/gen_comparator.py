@@ -145,8 +145,11 @@ def comparator():
                   "gate capacitor, inverted while the drain is low: long integration for noise")
 
     # reset switches
-    for net in ("XP", "XN", "MIDP", "MIDN"):
+    for net in ("XP", "XN"):
         sheet.mos(f"MRST{net}", "n", net, "CLKB", "VSS", "VSS", 0.3, 0.13, 1, "reset to VSS while CLKC is low")
+    for net in ("MIDP", "MIDN"):
+        sheet.mos(f"MRST{net}", "n", net, "CLKB", "VSS", "VSS", 1.5, 0.13, 1,
+                  "W=1.5u: empties the gate capacitor in well under 1 ns, so no slow kick reaches the top plates")
 
     # decision latch
     latch = "NOR pair: holds the decision through reset; its low threshold lets DECP lead ready"

@@ -10,18 +10,18 @@ C {opin.sym} -200 -160 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -200 -120 0 0 {name=p3 lab=CLK}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
-C {sym/nfet.sym} 200 200 0 0 {name=M1 w=16u l=0.13u ng=4 as=3.48p ad=1.52p ps=17.74u pd=0.76u model=sg13_lv_nmos spiceprefix=X}
+C {sym/nfet.sym} 200 200 0 0 {name=M1 w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 180 200 0 1 {name=l2 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {input half: carries most of R_on budget} 140 245 0 0 0.25 0.25 {}
-C {sym/nfet.sym} 460 200 0 0 {name=M2 w=5u l=0.13u ng=2 as=1.7p ad=0.475p ps=11.36u pd=0.38u model=sg13_lv_nmos spiceprefix=X}
+T {input half of the switch: R_on} 140 245 0 0 0.25 0.25 {}
+C {sym/nfet.sym} 460 200 0 0 {name=M2 w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 170 0 0 {name=l5 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 440 200 0 1 {name=l6 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 480 230 0 0 {name=l7 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 480 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {top half: small, its charge lands on the top plate} 400 245 0 0 0.25 0.25 {}
+T {top half: off at VGS -0.5 V in hold} 400 245 0 0 0.25 0.25 {}
 C {sym/pfet.sym} 720 200 0 0 {name=M3 w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 170 0 0 {name=l9 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 700 200 0 1 {name=l10 sig_type=std_logic lab=gate}

@@ -1,0 +1,19 @@
+# Settling: slow tail through the VCM switches
+
+The settling bench (schematic, slow corner) first gave 0.85 to 0.91 LSB. After
+the MSB switched, both top plates overshot by about 90 mV and came back with a
+time constant of about 4 ns, so the second comparison still saw 1.7 mV of the
+tail.
+
+Cause: the other bottom plates are held at VCM = 0.5 V by transmission gates
+of W = 1 um (NMOS) and 2 um (PMOS). At ss, 1.08 V and -20 C the NMOS has only
+0.58 V of gate drive and the PMOS is almost off, so those plates follow the
+top-plate step and recover slowly.
+
+Two changes were tried first without effect: holding the comparator's tail at
+VSS in reset (0.91 LSB) and widening the reset of the comparator's integration
+nodes to 1.5 um (0.85 LSB). The second stays in, because it empties those
+nodes well inside the reset phase.
+
+Fix: VCM gate widened to 4 um, two fingers, on both devices. The bench then
+gave 0.0033 LSB at slow with an 18.1 ns window.
