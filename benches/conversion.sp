@@ -1,8 +1,4 @@
 * conversion.sp - whole-macro conversion of nine held inputs
-*
-* Supply ramp with empty boot capacitors and reset asserted, then nine conversions at
-* 400 kS/s (1 us track, 1.5 us convert). The first is the start-up conversion; the other
-* eight are judged by scripts/conversion_post.py, which also scales power to 100 kS/s.
 
 * Newton tolerances loosened to 10 uV and 100 pA, and a 1 Tohm shunt on every node:
 * with the defaults the run stopped on 'timestep too small' at a reference rail.
@@ -34,10 +30,11 @@
 * Supplies and references
 * ------------------------------------------------------------------------------
 
+* References follow the supply: ramped together, the slow corner stopped at 90 ns.
 vvdd   vdd   0 pwl(0 0 200n {vdd})
-vvrefp refp  0 pwl(0 0 200n {vrefp})
+vvrefp refp  0 pwl(0 0 200n 0 400n {vrefp})
 vvrefn refn  0 {vrefn}
-vvcm   cm    0 pwl(0 0 200n {vcm})
+vvcm   cm    0 pwl(0 0 200n 0 400n {vcm})
 rrefp  refp  vrefp 20
 rrefn  refn  vrefn 20
 rcm    cm    vcm   20
@@ -60,7 +57,7 @@ rsn vsn vinn 500
 * ------------------------------------------------------------------------------
 
 vclk  clks  0 pwl(0 0 200n {vdd} 1u {vdd} 1.0002u 0 2.5u 0 2.5002u {vdd} 3.5u {vdd} r=1u)
-vrst  rsts  0 pwl(0 0 400n 0 400.2n {vdd})
+vrst  rsts  0 pwl(0 0 500n 0 500.2n {vdd})
 rclk  clks  clk   200
 rrst  rsts  rst_n 200
 vten  tens  0 {test_en*vdd}

@@ -1,9 +1,4 @@
 * settling.sp - MSB cycle settling within the loop's own delay
-*
-* The analog front converts one sample of +0.90 V. Two kit flip-flops stand for the logic's
-* MSB pair (dn1 <= DECP, up1 <= DECN on BITCLK), so the MSB switches when the logic would.
-* The differential top voltage at the second comparison is held against its value one cycle
-* later, by which time the array has long settled.
 
 * A 1 Tohm shunt on every node stops the timestep collapse on the reference rails
 * seen without it. It adds 0.5 pA to a node at VCM, far below the switch leakage.
@@ -65,7 +60,7 @@ xreset rstl lsbp lsbn vcm vdd 0 cdac_reset
 xcomp  topp topn clkc xp xn decp decn vdd 0 comparator
 xloop  xp xn conv_en clkc bitclk vdd 0 ready_loop
 
-* MSB pair driven as the logic drives it
+* MSB pair driven as the logic drives it: dn1 <= DECP, up1 <= DECN
 xdn1   dn1 dn1_b bitclk decp rstb vdd 0 sg13g2_dfrbp_1
 xup1   up1 up1_b bitclk decn rstb vdd 0 sg13g2_dfrbp_1
 xswp1  up1 dn1 bp1 vrefp vcm vrefn vdd 0 cdac_switch
@@ -104,6 +99,7 @@ meas tran t_msb    when v(bitclk)=$&half rise=1
 meas tran t_second when v(clkc)=$&half rise=2
 meas tran t_third  when v(clkc)=$&half rise=3
 let settling_ns = (t_second - t_msb) * 1e9
+* second comparison against the third, by when the array has long settled
 let vtopd = v(topp) - v(topn)
 meas tran vd_second find vtopd at=$&t_second
 meas tran vd_third  find vtopd at=$&t_third
