@@ -1,8 +1,9 @@
 * conversion.sp - whole-macro conversion of nine held inputs
 
-* Newton tolerances loosened to 10 uV and 100 pA, and a 1 Tohm shunt on every node:
-* with the defaults the run stopped on 'timestep too small' at a reference rail.
-* Both are far below what the figures resolve (1 LSB is 1.95 mV).
+* Newton tolerances loosened to 10 uV and 100 pA, a 1 Tohm shunt on every node and
+* a 1 ns largest step: without them the run stopped on 'timestep too small' at a
+* reference rail, at a different time in each run. All are far below what the
+* figures resolve (1 LSB is 1.95 mV).
 .options rshunt=1e12 vntol=1e-5 abstol=1e-10
 
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
@@ -56,7 +57,9 @@ rsn vsn vinn 500
 * Clock, reset and test pins
 * ------------------------------------------------------------------------------
 
-vclk  clks  0 pwl(0 0 200n {vdd} 1u {vdd} 1.0002u 0 2.5u 0 2.5002u {vdd} 3.5u {vdd} r=1u)
+* CLK stays low through the ramp and reset, so the empty boot capacitors charge
+* before the first sample.
+vclk  clks  0 pwl(0 0 500n 0 500.2n {vdd} 1u {vdd} 1.0002u 0 2.5u 0 2.5002u {vdd} 3.5u {vdd} r=1u)
 vrst  rsts  0 pwl(0 0 500n 0 500.2n {vdd})
 rclk  clks  clk   200
 rrst  rsts  rst_n 200
@@ -102,7 +105,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 5n 22.6u
+tran 1n 22.6u
 wrdata conversion.dat v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 rusage totcputime
 .endc
