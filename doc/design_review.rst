@@ -38,8 +38,11 @@ digitise its weight.
      - serious
      - The comparator's SR latch holds DECP/DECN. BITCLK is taken from the
        ready detector after two more gates.
-     - benches/comparator_loop.sp prints DECP lead over BITCLK; conversion
-       bench at fast. STA of the routed logic is pending with the flow.
+     - benches/comparator_loop.sp prints DECP lead over BITCLK (0.42 ns or
+       more for 0.2 mV and 100 mV inputs). The whole-circuit conversion at tt
+       showed only 0.15 ns at a near full-scale input, and the logic stored
+       the old decision: open, see doc/notes/decision-race.md. STA of the
+       routed logic is pending with the flow.
    * - 2
      - False ready while both StrongARM outputs dip to their common mode
      - serious
@@ -50,7 +53,9 @@ digitise its weight.
      - Noiseless metastability with an input on a threshold
      - serious
      - Bench inputs carry 0.37 LSB (weight bench 1/8 LSB). A rising CLK
-       clears the decision registers and drops CONV_EN.
+       clears the decision registers and drops CONV_EN. CLK is held low
+       through power-up, so the boot capacitors are charged before the first
+       sample and the comparator does not start at a 0.68 V common mode.
      - Conversion bench prints each conversion's time and counts any that
        never finished.
    * - 4
@@ -73,14 +78,17 @@ digitise its weight.
    * - 7
      - Droop at fast through an off sampling switch
      - serious
-     - Sampling switch sized for leakage as well as tracking.
-     - Droop bench at fast.
+     - Two sampling devices in series, the middle node pulled to VDD in
+       hold, so the top-side device is off at VGS = -0.5 V. Longer channels
+       leak more in this kit, so none is used.
+     - Droop bench at fast: 0.0024 LSB (schematic, whole sign-off run).
    * - 8
      - CPU time of the whole-circuit run
      - moderate
      - Logic kept small; only needed nodes saved; one whole-circuit deck
        serves the conversion and power rows.
-     - Conversion bench prints cpu_s.
+     - Conversion bench prints cpu_s. A 1 ns largest step, needed for the
+       run to complete, puts the run above the 15-minute budget.
    * - 9
      - Weight at mid-scale is blind to C1
      - serious
@@ -165,12 +173,15 @@ digitise its weight.
      - Bootstrap stress rule cannot hold as written
      - moderate
      - Bulk at VSS; rule on abs(VGS), abs(VGD), abs(VDS).
-     - Tracking bench prints the largest terminal-pair voltages.
+     - Tracking bench prints the largest terminal-pair voltages: 1.54 V at
+       tt against 1.32 V, not met, listed as bootstrap_stress.
    * - 24
      - Gate pull-down overstress
      - moderate
-     - Pull-down cascoded with its gate at VDD.
-     - Tracking bench prints the largest terminal-pair voltages.
+     - Pull-down cascoded with its gate at VDD; the cascode protects only
+       while tracking, so M13 still sees 1.47 V at turn-off.
+     - Tracking bench with the overrange input at 1.32 V: 1.79 V, not met,
+       listed as bootstrap_stress.
    * - R2-1
      - The transistor weight run reads 192 LSB whatever C1 weighs
      - serious

@@ -151,7 +151,7 @@ def comparator():
         sheet.mos(f"MRST{net}", "n", net, "CLKB", "VSS", "VSS", 1.5, 0.13, 1,
                   "W=1.5u: empties the gate capacitor in well under 1 ns, so no slow kick reaches the top plates")
     sheet.mos("MRSTTAIL", "n", "TAIL", "CLKB", "VSS", "VSS", 0.5, 0.13, 1,
-              "tail to VSS in reset: a floating tail pumped the top plates' common mode up each cycle")
+              "tail held at VSS in reset: every evaluation starts from the same tail charge")
 
     # decision latch
     latch = "NOR pair: holds the decision through reset; its low threshold lets DECP lead ready"

@@ -23,14 +23,23 @@ weights is done outside the macro.
 
 ## Results
 
-The table below lists the specification's rows as last run. Every figure comes from the
-schematic (transistors with estimated wire loads) unless it says otherwise, and names the run
-that made it. `signoff run` with the configuration in signoff/ gives the current verdict, and
-signoff/pending lists every row that is not met yet.
+The table below gives the specification's rows as measured by the whole `signoff run
+signoff/ortolan.toml` in `.ci/run` on 2026-12-22. Every figure is from the schematic
+(transistors with junction areas and estimated wire loads); no block is drawn yet and the model
+is not built. signoff/pending gives the reason for every row that is not met.
 
-| Row | Limit | Figure | Source and run |
+| Row | Limit | Figure | Status |
 |---|---|---|---|
-| conversion_tt | 2 LSB | see below | schematic, `signoff sim signoff/ortolan.toml conversion --corner tt` |
+| conversion_tt, code error at tt | 2 LSB | 122.7 LSB | missed: decision capture race at large inputs |
+| conversion, every corner | 4 LSB | no value at slow and fast | the runs stop on 'timestep too small' |
+| power at tt, 100 kS/s | 15 uW | 85.8 uW (VDD 1.89, VREFP 83.9, VCM 0.003) | missed: VREFP to VREFN current after the start-up conversion |
+| weight, C1 against the model procedure | 0.5 LSB | 0.125 LSB at fast; no value at tt and slow | tt and slow runs stop on 'timestep too small' |
+| settling at slow | 0.5 LSB | 5.1e-6 LSB | met |
+| droop at fast | 0.5 LSB | 0.0024 LSB | met |
+| tracking, every corner | 0.5 LSB | 1.01 tt, 0.86 slow, 3.02 fast | missed |
+| comparator noise (stretch, estimate from .noise) | 300 uV | 162 slow to 277 fast | met |
+| calibrated DNL, INL, SNDR (model) | 0.7 LSB, 1.0 LSB, 57 dB | none | model not built |
+| logic bench, reset test, flow | 0 failures, 0 unknowns, 0 ns slack | none | not built |
 
 ## Set-up and use
 

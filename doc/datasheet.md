@@ -38,6 +38,9 @@ delay chain keeps CLKC low for about 18 ns, which is the CDAC's settling window.
 decision DONE rises and the loop stops. A rising CLK clears the decisions, so a conversion that
 has not finished costs one code and never hangs the macro.
 
+CLK must be low for at least 300 ns after VDD is up, so that the boot capacitors are charged
+before the first sample. They charge only while CLK is low.
+
 The nominal weights are given below in LSB of 1.953 mV. The value of a conversion is the sum of
 (2 b_k - 1) w_k over the eleven capacitors plus half of (2 b_12 - 1).
 
@@ -70,10 +73,22 @@ reach are excluded by the estimator.
 ## 4. Characteristics
 
 The figures below are from the schematic (transistors with junction areas and estimated wire
-loads) and name the bench that made them. Rows still open are listed in signoff/pending.
+loads), measured by the whole `signoff run signoff/ortolan.toml` in `.ci/run` on 2026-12-22.
+Rows still open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
+| Code error after best fit | 2 LSB | tt | 122.7 LSB, missed | conversion |
+| Power at 100 kS/s | 15 uW | tt | 85.8 uW, missed | conversion |
+| C1 weight, transistors against model procedure | 0.5 LSB | fast | 0.125 LSB (192.125 against 192.000) | weight |
+| MSB settling within the loop delay | 0.5 LSB | slow | 5.1e-6 LSB | settling |
+| Top-plate droop over 1 us | 0.5 LSB | fast | 0.0024 LSB | droop |
+| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 1.01, 0.86, 3.02 LSB, missed | tracking |
+| Comparator noise, estimate from .noise | 300 uV | tt, slow, fast | 221, 162, 277 uV | comparator_noise |
+
+The conversion and weight runs at the other corners stopped in ngspice before they gave a
+figure. CDAC weights from the weight bench's AC run at tt are 191.1, 111.5, 63.7, 47.8, 31.9,
+31.9, 15.9, 7.92, 3.96, 1.98 and 0.99 LSB, 0.5% below nominal from the estimated wire loads.
 
 ## 5. Blocks
 

@@ -16,4 +16,6 @@ nodes to 1.5 um (0.85 LSB). The second stays in, because it empties those
 nodes well inside the reset phase.
 
 Fix: VCM gate widened to 4 um, two fingers, on both devices. The bench then
-gave 0.0033 LSB at slow with an 18.1 ns window.
+gave 0.0033 LSB at slow with an 18.1 ns window, and 5.1e-6 LSB in the whole
+run of the configuration, after the junction perimeters were corrected as
+well.
