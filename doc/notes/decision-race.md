@@ -14,7 +14,12 @@ for 0.2 mV and 100 mV inputs, before the comparator's integration-node reset
 was widened and its tail was held in reset. A near full-scale first decision
 resolves faster than either of those inputs.
 
-Fix to try first: delay BITCLK by about 1 ns more (longer channels in the two
-middle inverters of the BITCLK chain, which leaves CLKC timing alone), and
-rerun the comparator and loop bench with a 0.9 V input before the whole
-circuit. Not simulated yet.
+Fix to take: longer channels (L = 0.6 um, N and P) in the two middle
+inverters of the BITCLK chain, which leaves CLKC timing alone. A whole-circuit
+run of that change at tt (schematic, stopped at 3.9 us, so the start-up
+conversion and the +0.93 V conversion only) gave DECP 0.50 ns ahead of
+BITCLK, stored the first decision of the +0.93 V conversion correctly, and
+the VREFP-to-VREFN current after the start-up conversion was gone. It is not
+in the schematic yet, because the whole sign-off run could not be repeated
+after it; the comparator and loop bench should also be rerun with a 0.9 V
+input.
