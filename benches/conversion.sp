@@ -1,9 +1,8 @@
 * conversion.sp - whole-macro conversion of nine held inputs
 
 * Newton tolerances loosened to 10 uV and 100 pA, a 1 Tohm shunt on every node and
-* a 1 ns largest step: without them the run stopped on 'timestep too small' at a
-* reference rail, at a different time in each run. All are far below what the
-* figures resolve (1 LSB is 1.95 mV).
+* a 1 ns largest step make 'timestep too small' stops rarer, though not absent at
+* slow and fast. All are far below what the figures resolve (1 LSB is 1.95 mV).
 .options rshunt=1e12 vntol=1e-5 abstol=1e-10
 
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5

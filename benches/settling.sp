@@ -1,11 +1,10 @@
 * settling.sp - MSB cycle settling within the loop's own delay
 
-* A 1 Tohm shunt on every node stops the timestep collapse on the reference rails
-* seen without it. It adds 0.5 pA to a node at VCM, far below the switch leakage.
+* A 1 Tohm shunt on every node, added while runs stopped on 'timestep too small'.
+* It adds 0.5 pA to a node at VCM, far below the switch leakage.
 .options rshunt=1e12
 
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
-.param lsb={2.0/1024}
 .param vdin=0.9
 
 .include ../build/xschem/sar_bootstrap.spice
