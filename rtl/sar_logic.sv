@@ -18,30 +18,43 @@ module sar_logic (
     output logic        TEST_SIGN
 );
 
-    localparam int DELAY_STAGES = 6;
-    localparam int CAPS         = 11;
-    localparam int SPLIT_CODE   = 12;
+    localparam int CAPS       = 11;
+    localparam int CYCLES     = CAPS + 1;
+    localparam int SPLIT_CODE = 12;
 
     // -------------------------------------------------------------------------
-    // Sample clock delay
+    // Sample clock taps
     // -------------------------------------------------------------------------
 
-    // The test-mode registers settle on CLK before the delayed clock drives the
-    // measured capacitor. The decision registers clear two stages ahead of clkd,
-    // so a stored switch state falls before the test drive of that pair rises.
-    logic [DELAY_STAGES:0] clock_tap;
-    logic                  clkd;
-    logic                  clear_early;
+    // After the falling CLK edge the sampling switches open first, the LSB-node
+    // reset at the early tap, and the measured capacitor returns to VCM with
+    // CONV_EN at the late tap, so no charge of the measured step is lost.
+    logic [4:0] clock_tap;
+    logic       clk_early;
+    logic       clk_late;
 
     assign clock_tap[0] = CLK;
 
-    for (genvar i = 0; i < DELAY_STAGES; i++) begin : g_delay
+    for (genvar i = 0; i < 4; i++) begin : g_delay
         (* keep *)
         sg13g2_dlygate4sd3_1 u_delay (.A(clock_tap[i]), .X(clock_tap[i+1]));
     end
 
-    assign clkd        = clock_tap[DELAY_STAGES];
-    assign clear_early = clock_tap[DELAY_STAGES-2];
+    assign clk_early = clock_tap[2];
+    assign clk_late  = clock_tap[4];
+
+    // -------------------------------------------------------------------------
+    // Start-up
+    // -------------------------------------------------------------------------
+
+    // No conversion before a falling CLK edge has followed reset: the plates
+    // hold no sample before it.
+    logic armed_q;
+
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) armed_q <= 1'b0;
+        else        armed_q <= 1'b1;
+    end
 
     // -------------------------------------------------------------------------
     // Test-mode registers
@@ -75,38 +88,28 @@ module sar_logic (
     assign negative = phase_q[1] ^ phase_q[0];
 
     // -------------------------------------------------------------------------
-    // Decision registers
+    // Bit sequence
     // -------------------------------------------------------------------------
 
-    logic           clear_n;
-    logic [1:CAPS]  up_q;
-    logic [1:CAPS]  dn_q;
-    logic           last_q;
-    logic           done_q;
-    logic [0:CAPS]  made;
+    // Thermometer of the cycles done, cleared while CLK is high
+    logic              clear_n;
+    logic [1:CYCLES]   made_q;
+    logic [0:CYCLES]   made_in;
 
-    assign clear_n = RST_N && !clear_early;
-    assign made    = {1'b1, up_q | dn_q};
+    assign clear_n = RST_N && !CLK;
+    assign made_in = {1'b1, made_q};
 
     always_ff @(posedge BITCLK or negedge clear_n) begin
-        if (!clear_n) begin
-            up_q   <= '0;
-            dn_q   <= '0;
-            last_q <= 1'b0;
-            done_q <= 1'b0;
-        end else begin
-            for (int k = 1; k <= CAPS; k++) begin
-                if (made[k-1] && !made[k]) begin
-                    dn_q[k] <= DECP;
-                    up_q[k] <= !DECP;
-                end
-            end
+        if (!clear_n) made_q <= '0;
+        else          made_q <= made_in[0:CYCLES-1];
+    end
 
-            if (made[CAPS] && !done_q) begin
-                last_q <= DECP;
-                done_q <= 1'b1;
-            end
-        end
+    // Each decision is stored once, by a latch that closes as its cycle's
+    // flag rises; DECP is held by the comparator until after that edge.
+    logic [1:CYCLES] decision_q;
+
+    for (genvar k = 1; k <= CYCLES; k++) begin : g_decision
+        sar_decision_latch u_latch (.RESET_N(RST_N), .HOLD(made_q[k]), .D(DECP), .Q(decision_q[k]));
     end
 
     // -------------------------------------------------------------------------
@@ -116,31 +119,58 @@ module sar_logic (
     // Code 12 holds C1 at its reference while tracking and keeps it at VCM
     // through the conversion, so the other capacitors digitise its weight.
     logic [1:CAPS] drive;
-    logic [1:CAPS] skip;
+    logic [1:CAPS] switched;
 
     always_comb begin
         for (int k = 1; k <= CAPS; k++) begin
-            drive[k] = test_q && clkd && (cap_q == k || (k == 1 && cap_q == SPLIT_CODE));
-            skip[k]  = test_q && k == 1 && cap_q == SPLIT_CODE;
+            drive[k]    = test_q && clk_late && (cap_q == k || (k == 1 && cap_q == SPLIT_CODE));
+            switched[k] = made_q[k] && !(k == 1 && test_q && cap_q == SPLIT_CODE);
         end
     end
 
-    assign UP = (up_q & ~skip) | (drive & {CAPS{negative}});
-    assign DN = (dn_q & ~skip) | (drive & {CAPS{!negative}});
+    assign UP = (switched & ~decision_q[1:CAPS]) | (drive & {CAPS{negative}});
+    assign DN = (switched &  decision_q[1:CAPS]) | (drive & {CAPS{!negative}});
 
     // -------------------------------------------------------------------------
     // Loop control and outputs
     // -------------------------------------------------------------------------
 
-    assign RSTL      = clkd;
-    assign CONV_EN   = !clkd && !done_q && RST_N;
-    assign DONE      = done_q;
-    assign TEST_SIGN = negative;
+    // DONE waits one gate delay so the last decision is stored first
+    logic sign_q;
+
+    always_ff @(posedge made_q[CYCLES] or negedge RST_N) begin
+        if (!RST_N) sign_q <= 1'b0;
+        else        sign_q <= negative;
+    end
+
+    (* keep *)
+    sg13g2_dlygate4sd3_1 u_done (.A(made_q[CYCLES]), .X(DONE));
+
+    assign RSTL      = clk_early;
+    assign CONV_EN   = armed_q && !CLK && !clk_late && !made_q[CYCLES];
+    assign TEST_SIGN = sign_q;
 
     always_comb begin
-        for (int k = 1; k <= CAPS; k++)
-            DOUT[CAPS+1-k] = dn_q[k];
-        DOUT[0] = last_q;
+        for (int k = 1; k <= CYCLES; k++)
+            DOUT[CYCLES-k] = decision_q[k];
+    end
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Decision latch: transparent until its cycle is done
+// -----------------------------------------------------------------------------
+
+module sar_decision_latch (
+    input  logic RESET_N,
+    input  logic HOLD,
+    input  logic D,
+    output logic Q
+);
+
+    always_latch begin
+        if (!RESET_N)  Q = 1'b0;
+        else if (!HOLD) Q = D;
     end
 
 endmodule

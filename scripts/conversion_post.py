@@ -15,8 +15,8 @@ import sar  # noqa: E402
 RATE = 100e3
 OUTPUTS = [f"v(dout{bit})" for bit in range(11, -1, -1)]
 SOURCES = {"vdd": ("v(vdd)", "i(vvdd)"), "vrefp": ("v(refp)", "i(vvrefp)"), "vcm": ("v(cm)", "i(vvcm)")}
-QUIET_AFTER_TRACK = 0.5e-6
-QUIET_BEFORE_SAMPLE = 20e-9
+QUIET_AFTER_DONE = 50e-9
+QUIET_BEFORE_TRACK = 20e-9
 
 
 def conversions(wave):
@@ -49,7 +49,9 @@ def power(wave, records):
         raise ValueError("power needs at least three conversions")
     start, stop = records[1]["sample"], records[-1]["sample"]
     periods = len(records) - 2
-    quiet = (records[-2]["end"] + QUIET_AFTER_TRACK, records[-1]["sample"] - QUIET_BEFORE_SAMPLE)
+    if "time" not in records[-2]:
+        raise ValueError("power needs a finished conversion for its quiet window")
+    quiet = (records[-2]["sample"] + records[-2]["time"] + QUIET_AFTER_DONE, records[-2]["end"] - QUIET_BEFORE_TRACK)
     split = {}
     for name, (volts, amps) in SOURCES.items():
         delivered = -wave[volts] * wave[amps]
@@ -59,12 +61,27 @@ def power(wave, records):
     return split
 
 
-def cpu_seconds(folder):
-    log = Path(folder) / "run.log"
-    if not log.exists():
-        return None
-    found = re.findall(r"Total CPU time \(seconds\) = (\S+)", log.read_text(errors="replace"))
-    return float(found[-1]) if found else None
+def cpu_seconds(log):
+    """ngspice's own analysis time (getrusage, user plus system) from its log."""
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
+    if not found:
+        raise ValueError(f"{log}: no analysis time")
+    return float(found[-1])
+
+
+def early_done(wave, records):
+    """DONE rises before the first sample: a conversion of plates that were never sampled."""
+    threshold = wave["v(vdd)"][-1] / 2
+    dones = sar.crossings(wave["time"], wave["v(done)"], threshold, rising=True)
+    return int(np.sum(dones < records[0]["sample"]))
+
+
+def sign_changes_while_done(wave):
+    """TEST_SIGN edges that come while DONE is high, when a tester reads DOUT and TEST_SIGN."""
+    time = wave["time"]
+    threshold = wave["v(vdd)"][-1] / 2
+    edges = np.concatenate([sar.crossings(time, wave["v(test_sign)"], threshold, rising=rising) for rising in (True, False)])
+    return int(np.sum(sar.value_at(time, wave["v(done)"], edges) > threshold))
 
 
 def main(folder):
@@ -76,10 +93,11 @@ def main(folder):
 
     # start-up conversion
     first = records[0]
+    print(f"early_done = {early_done(wave, records)}")
     print(f"startup_done = {int('bits' in first)}")
     if "bits" in first:
         print(f"startup_code_lsb = {sar.reconstruct(first['bits']):.3f}")
-        print(f"startup_conv_time_ns = {first['time'] * 1e9:.3f}")
+        print(f"startup_conversion_ns = {first['time'] * 1e9:.3f}")
 
     # judged conversions
     judged = records[1:]
@@ -97,7 +115,7 @@ def main(folder):
         print(f"reach_v = {sar.FULL_CODE / gain * sar.LSB:.4f}")
         for index, code in enumerate(codes, start=1):
             print(f"code{index}_lsb = {code:.1f}")
-        print(f"conv_time_ns = {max(record['time'] for record in judged) * 1e9:.3f}")
+        print(f"conversion_ns = {max(record['time'] for record in judged) * 1e9:.3f}")
     print(f"code_error_lsb = {error:.4f}")
 
     # power at 100 kS/s
@@ -105,8 +123,7 @@ def main(folder):
     for name, watts in split.items():
         print(f"power_{name}_uw = {watts * 1e6:.4f}")
     print(f"power_uw = {sum(split.values()) * 1e6:.4f}")
-    if (seconds := cpu_seconds(folder)) is not None:
-        print(f"cpu_s = {seconds:.1f}")
+    print(f"cpu_s = {cpu_seconds(Path(folder) / 'run.log'):.1f}")
 
 
 if __name__ == "__main__":

@@ -153,11 +153,13 @@ def main():
     if len(records) != 1 + 2 * PAIRS:
         raise SystemExit(f"weight_bench: expected {1 + 2 * PAIRS} conversions, found {len(records)}")
 
+    print(f"test_sign_changes = {conversion_post.sign_changes_while_done(wave)}")
     transistor = measured_msb(transistor_pairs(records))
     model = model_msb(weights)
     print(f"msb_transistor_lsb = {transistor:.4f}")
     print(f"msb_model_lsb = {model:.4f}")
     print(f"msb_error_lsb = {abs(transistor - model):.4f}")
+    print(f"cpu_s = {conversion_post.cpu_seconds(folder / 'weight_tran.log'):.1f}")
 
 
 if __name__ == "__main__":

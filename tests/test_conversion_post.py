@@ -16,9 +16,10 @@ VDD = 1.2
 INPUTS = [0.0007, 0.93, -0.93, 0.66, -0.66, 0.40, -0.40, 0.13, -0.13]
 STATIC_AMPS = 1e-6
 CHARGE = 10e-12
+LOG = "No. of Data Rows : 12000\nTotal analysis time (seconds) = 612.25\n"
 
 
-def make_wave(folder, bump_lsb=0.0, drop_done=None, columns=None):
+def make_wave(folder, bump_lsb=0.0, drop_done=None, columns=None, early=False, log=LOG):
     """Nine conversions of an ideal converter; the fifth code is moved by bump_lsb."""
     time = np.arange(0, FIRST_FALL + 8 * PERIOD + 1.6e-6, STEP)
     falls = [FIRST_FALL + n * PERIOD for n in range(9)]
@@ -47,6 +48,11 @@ def make_wave(folder, bump_lsb=0.0, drop_done=None, columns=None):
     }
     for index, name in enumerate(conversion_post.OUTPUTS):
         table[name] = VDD * bits[:, index]
+    if early:
+        done[(time > 0.2e-6) & (time < 0.3e-6)] = 1
+        table["v(done)"] = VDD * done
+    if log is not None:
+        (folder / "run.log").write_text(log)
     names = columns or list(table)
     np.savetxt(folder / "conversion.dat", np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
 
@@ -61,7 +67,9 @@ def test_ideal_codes_and_power(tmp_path, capsys):
     found = figures(capsys)
     assert found["conversions_missing"] == 0
     assert found["code_error_lsb"] < 0.6
-    assert found["conv_time_ns"] == pytest.approx(500, abs=2)
+    assert found["conversion_ns"] == pytest.approx(500, abs=2)
+    assert found["early_done"] == 0
+    assert found["cpu_s"] == pytest.approx(612.2, abs=0.1)
     assert found["code1_lsb"] == pytest.approx(0.93 / sar.LSB, abs=0.5)
     assert found["code2_lsb"] == pytest.approx(-0.93 / sar.LSB, abs=0.5)
     static = VDD * STATIC_AMPS
@@ -93,3 +101,30 @@ def test_missing_column_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         conversion_post.main(tmp_path)
+
+
+def test_done_before_the_first_sample_is_counted(tmp_path, capsys):
+    make_wave(tmp_path, early=True)
+    conversion_post.main(tmp_path)
+    assert figures(capsys)["early_done"] == 1
+
+
+def test_missing_cpu_time_fails(tmp_path):
+    make_wave(tmp_path, log="No. of Data Rows : 12000\n")
+    with pytest.raises(ValueError):
+        conversion_post.main(tmp_path)
+
+
+def sign_wave(edges_at):
+    time = np.arange(0, 4e-6, STEP)
+    done = ((time > 1e-6) & (time < 2e-6)) | ((time > 3e-6) & (time < 3.5e-6))
+    sign = np.zeros_like(time)
+    for edge in edges_at:
+        sign[time >= edge] = 1 - sign[time >= edge]
+    return {"time": time, "v(done)": VDD * done, "v(test_sign)": VDD * sign, "v(vdd)": np.full_like(time, VDD)}
+
+
+def test_sign_change_only_counts_while_done():
+    assert conversion_post.sign_changes_while_done(sign_wave([0.5e-6, 2.5e-6])) == 0
+    assert conversion_post.sign_changes_while_done(sign_wave([1.5e-6, 2.5e-6, 3.2e-6])) == 2
+    assert conversion_post.sign_changes_while_done(sign_wave([3.2e-6, 1.5e-6])) == 2
