@@ -1,9 +1,6 @@
+* ==============================================================================
 * conversion.sp - whole-macro conversion of nine held inputs
-
-* Newton tolerances loosened to 10 uV and 100 pA, a 1 Tohm shunt on every node and
-* a 1 ns largest step make 'timestep too small' stops rarer, though not absent at
-* slow and fast. All are far below what the figures resolve (1 LSB is 1.95 mV).
-.options rshunt=1e12 vntol=1e-5 abstol=1e-10
+* ==============================================================================
 
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
 .param lsb={2.0/1024}
@@ -30,7 +27,7 @@
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-* References follow the supply: ramped together, the slow corner stopped at 90 ns.
+* References ramp after the supply
 vvdd   vdd   0 pwl(0 0 200n {vdd})
 vvrefp refp  0 pwl(0 0 200n 0 400n {vrefp})
 vvrefn refn  0 {vrefn}
@@ -43,12 +40,12 @@ rcm    cm    vcm   20
 * Held inputs, each set 50 ns after the clock starts tracking
 * ------------------------------------------------------------------------------
 
-vsp vsp 0 pwl(0 {vcm+vd0/2} 2.55u {vcm+vd0/2} 2.551u {vcm+vd1/2} 5.05u {vcm+vd1/2} 5.051u {vcm+vd2/2}
-+ 7.55u {vcm+vd2/2} 7.551u {vcm+vd3/2} 10.05u {vcm+vd3/2} 10.051u {vcm+vd4/2} 12.55u {vcm+vd4/2} 12.551u {vcm+vd5/2}
-+ 15.05u {vcm+vd5/2} 15.051u {vcm+vd6/2} 17.55u {vcm+vd6/2} 17.551u {vcm+vd7/2} 20.05u {vcm+vd7/2} 20.051u {vcm+vd8/2})
-vsn vsn 0 pwl(0 {vcm-vd0/2} 2.55u {vcm-vd0/2} 2.551u {vcm-vd1/2} 5.05u {vcm-vd1/2} 5.051u {vcm-vd2/2}
-+ 7.55u {vcm-vd2/2} 7.551u {vcm-vd3/2} 10.05u {vcm-vd3/2} 10.051u {vcm-vd4/2} 12.55u {vcm-vd4/2} 12.551u {vcm-vd5/2}
-+ 15.05u {vcm-vd5/2} 15.051u {vcm-vd6/2} 17.55u {vcm-vd6/2} 17.551u {vcm-vd7/2} 20.05u {vcm-vd7/2} 20.051u {vcm-vd8/2})
+vsp vsp 0 pwl(0 {vcm+vd0/2} 1.55u {vcm+vd0/2} 1.551u {vcm+vd1/2} 2.55u {vcm+vd1/2} 2.551u {vcm+vd2/2}
++ 3.55u {vcm+vd2/2} 3.551u {vcm+vd3/2} 4.55u {vcm+vd3/2} 4.551u {vcm+vd4/2} 5.55u {vcm+vd4/2} 5.551u {vcm+vd5/2}
++ 6.55u {vcm+vd5/2} 6.551u {vcm+vd6/2} 7.55u {vcm+vd6/2} 7.551u {vcm+vd7/2} 8.55u {vcm+vd7/2} 8.551u {vcm+vd8/2})
+vsn vsn 0 pwl(0 {vcm-vd0/2} 1.55u {vcm-vd0/2} 1.551u {vcm-vd1/2} 2.55u {vcm-vd1/2} 2.551u {vcm-vd2/2}
++ 3.55u {vcm-vd2/2} 3.551u {vcm-vd3/2} 4.55u {vcm-vd3/2} 4.551u {vcm-vd4/2} 5.55u {vcm-vd4/2} 5.551u {vcm-vd5/2}
++ 6.55u {vcm-vd5/2} 6.551u {vcm-vd6/2} 7.55u {vcm-vd6/2} 7.551u {vcm-vd7/2} 8.55u {vcm-vd7/2} 8.551u {vcm-vd8/2})
 rsp vsp vinp 500
 rsn vsn vinn 500
 
@@ -56,13 +53,16 @@ rsn vsn vinn 500
 * Clock, reset and test pins
 * ------------------------------------------------------------------------------
 
-* CLK stays low through the ramp and reset, so the empty boot capacitors charge
-* before the first sample.
-vclk  clks  0 pwl(0 0 500n 0 500.2n {vdd} 1u {vdd} 1.0002u 0 2.5u 0 2.5002u {vdd} 3.5u {vdd} r=1u)
-vrst  rsts  0 pwl(0 0 500n 0 500.2n {vdd})
+* CLK stays low through the ramp, so the empty boot capacitors charge before
+* the first sample, and RST_N rises while CLK is low. Then the port table's
+* shortest period: 200 ns high, 800 ns low.
+vclk  clks  0 pwl(0 0 500n 0 500.2n {vdd} 700n {vdd} 700.2n 0 1.5u 0 r=500n)
+vrst  rsts  0 pwl(0 0 450n 0 450.2n {vdd})
 rclk  clks  clk   200
 rrst  rsts  rst_n 200
-vten  tens  0 {test_en*vdd}
+* TEST_EN rises 5 ns before the first sampling edge and is taken at the next
+* rising edge, so the start-up conversion is a normal one.
+vten  tens  0 pwl(0 0 695n 0 695.2n {test_en*vdd})
 vtc3  tc3s  0 {tcap3*vdd}
 vtc2  tc2s  0 {tcap2*vdd}
 vtc1  tc1s  0 {tcap1*vdd}
@@ -104,8 +104,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 1n 22.6u
+tran 10n 9.5u
 wrdata conversion.dat v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-rusage totcputime
+rusage time
 .endc
 .end

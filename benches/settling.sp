@@ -51,13 +51,13 @@ rconv  convs conv_en 200
 * Analog front
 * ------------------------------------------------------------------------------
 
-xbootp vinp topp clk vdd 0 sar_bootstrap
-xbootn vinn topn clk vdd 0 sar_bootstrap
+xbootp vinp topp clk vcm vdd 0 sar_bootstrap
+xbootn vinn topn clk vcm vdd 0 sar_bootstrap
 xarray topp topn lsbp lsbn bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11
 + bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 vcm 0 cdac_array
 xreset rstl lsbp lsbn vcm vdd 0 cdac_reset
 xcomp  topp topn clkc xp xn decp decn vdd 0 comparator
-xloop  xp xn conv_en clkc bitclk vdd 0 ready_loop
+xloop  decp decn conv_en clkc bitclk vdd 0 ready_loop
 
 * MSB pair driven as the logic drives it: dn1 <= DECP, up1 <= DECN
 xdn1   dn1 dn1_b bitclk decp rstb vdd 0 sg13g2_dfrbp_1

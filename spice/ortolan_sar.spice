@@ -5,8 +5,8 @@
 .subckt ortolan_sar VINP VINN VREFP VREFN VCM VDD VSS CLK RST_N TEST_EN TEST_CAP3 TEST_CAP2 TEST_CAP1 TEST_CAP0 DOUT11 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE TEST_SIGN
 
 * sampling switches
-xbootp VINP TOPP CLK VDD VSS sar_bootstrap
-xbootn VINN TOPN CLK VDD VSS sar_bootstrap
+xbootp VINP TOPP CLK VCM VDD VSS sar_bootstrap
+xbootn VINN TOPN CLK VCM VDD VSS sar_bootstrap
 
 * capacitor array and LSB-node reset
 xarray TOPP TOPN LSBP LSBN BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 VCM VSS cdac_array
@@ -38,7 +38,7 @@ xswn11 DN11 UP11 BN11 VREFP VCM VREFN VDD VSS cdac_switch
 
 * comparator and asynchronous loop
 xcomp TOPP TOPN CLKC XP XN DECP DECN VDD VSS comparator
-xloop XP XN CONV_EN CLKC BITCLK VDD VSS ready_loop
+xloop DECP DECN CONV_EN CLKC BITCLK VDD VSS ready_loop
 
 * reference decoupling, 1 pF each: the drivers' charge comes from here, not through the pins
 xcdecp VREFP VSS cap_cmim w=25.8u l=25.8u
