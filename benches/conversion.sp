@@ -37,13 +37,14 @@ rrefn  refn  vrefn 20
 rcm    cm    vcm   20
 
 * ------------------------------------------------------------------------------
-* Held inputs, each set 50 ns after the clock starts tracking
+* Held inputs, ramped with the references, then each set 50 ns after the
+* clock starts tracking
 * ------------------------------------------------------------------------------
 
-vsp vsp 0 pwl(0 {vcm+vd0/2} 1.55u {vcm+vd0/2} 1.551u {vcm+vd1/2} 2.55u {vcm+vd1/2} 2.551u {vcm+vd2/2}
+vsp vsp 0 pwl(0 0 200n 0 400n {vcm+vd0/2} 1.55u {vcm+vd0/2} 1.551u {vcm+vd1/2} 2.55u {vcm+vd1/2} 2.551u {vcm+vd2/2}
 + 3.55u {vcm+vd2/2} 3.551u {vcm+vd3/2} 4.55u {vcm+vd3/2} 4.551u {vcm+vd4/2} 5.55u {vcm+vd4/2} 5.551u {vcm+vd5/2}
 + 6.55u {vcm+vd5/2} 6.551u {vcm+vd6/2} 7.55u {vcm+vd6/2} 7.551u {vcm+vd7/2} 8.55u {vcm+vd7/2} 8.551u {vcm+vd8/2})
-vsn vsn 0 pwl(0 {vcm-vd0/2} 1.55u {vcm-vd0/2} 1.551u {vcm-vd1/2} 2.55u {vcm-vd1/2} 2.551u {vcm-vd2/2}
+vsn vsn 0 pwl(0 0 200n 0 400n {vcm-vd0/2} 1.55u {vcm-vd0/2} 1.551u {vcm-vd1/2} 2.55u {vcm-vd1/2} 2.551u {vcm-vd2/2}
 + 3.55u {vcm-vd2/2} 3.551u {vcm-vd3/2} 4.55u {vcm-vd3/2} 4.551u {vcm-vd4/2} 5.55u {vcm-vd4/2} 5.551u {vcm-vd5/2}
 + 6.55u {vcm-vd5/2} 6.551u {vcm-vd6/2} 7.55u {vcm-vd6/2} 7.551u {vcm-vd7/2} 8.55u {vcm-vd7/2} 8.551u {vcm-vd8/2})
 rsp vsp vinp 500

@@ -11,7 +11,9 @@ ortolan-sar design review
 
 The plan was reviewed before design work by reading and arithmetic only.
 Rows 1 to 24 are the findings of that review. Rows R2-1 to R2-3 come from a
-second reading of the plan and the specification. The table gives each
+second reading of the plan and the specification. Rows 25 to 32 come from the
+review of the first whole circuit, and rows 33 to 37 from a reading of the
+plan as revised for them. The table gives each
 failing case, its severity, the fix taken in the design (or the reason for
 none) and the test or run that covers it. A run named as pending is listed
 in signoff/pending with its reason.
@@ -36,19 +38,16 @@ digitise its weight.
    * - 1
      - Decision capture race between BITCLK and the raw latch outputs
      - serious
-     - The comparator's SR latch holds DECP/DECN. BITCLK is taken from the
-       ready detector after two more gates.
-     - benches/comparator_loop.sp prints DECP lead over BITCLK (0.42 ns or
-       more for 0.2 mV and 100 mV inputs). The whole-circuit conversion at tt
-       showed only 0.15 ns at a near full-scale input, and the logic stored
-       the old decision: open, see doc/notes/decision-race.md. STA of the
-       routed logic is pending with the flow.
+     - Superseded by row 25: return-to-zero decision gates, ready from DECP
+       or DECN, each decision stored once.
+     - See row 25. STA of the routed logic is pending with the flow.
    * - 2
      - False ready while both StrongARM outputs dip to their common mode
      - serious
-     - Ready gate skewed below the common-mode minimum.
-     - benches/comparator_loop.sp at slow with a 0.1 LSB input prints the
-       smallest output split at ready.
+     - Ready is taken from the decision gates, which fire only with one
+       output above and the other below its threshold.
+     - benches/comparator_loop.sp at every corner, 0.1 LSB inputs: no wrong
+       decision, DECP and DECN never high together.
    * - 3
      - Noiseless metastability with an input on a threshold
      - serious
@@ -78,17 +77,15 @@ digitise its weight.
    * - 7
      - Droop at fast through an off sampling switch
      - serious
-     - Two sampling devices in series, the middle node pulled to VDD in
-       hold, so the top-side device is off at VGS = -0.5 V. Longer channels
-       leak more in this kit, so none is used.
-     - Droop bench at fast: 0.0024 LSB (schematic, whole sign-off run).
+     - Superseded by rows 28 and 34: middle node held at VCM in hold and a
+       stacked plate-side device.
+     - See rows 28 and 34.
    * - 8
      - CPU time of the whole-circuit run
      - moderate
      - Logic kept small; only needed nodes saved; one whole-circuit deck
        serves the conversion and power rows.
-     - Conversion bench prints cpu_s. A 1 ns largest step, needed for the
-       run to complete, puts the run above the 15-minute budget.
+     - Conversion and weight benches print cpu_s (rows 32 and 35).
    * - 9
      - Weight at mid-scale is blind to C1
      - serious
@@ -137,8 +134,8 @@ digitise its weight.
    * - 17
      - CPU time not shown to fit
      - moderate
-     - CLK 1 us high and 1.5 us low in the whole-circuit benches.
-     - Conversion bench prints cpu_s at every corner.
+     - Superseded by row 32.
+     - See row 32.
    * - 18
      - Floating-plate charge loss beyond budget
      - serious
@@ -168,20 +165,24 @@ digitise its weight.
      - TEST_EN and TEST_CAP are registered on the rising CLK edge that
        starts a pair, and TEST_SIGN restarts at the positive half after a
        change. The measured capacitor is driven from the delayed clock.
-     - Logic bench case pending with the logic's self-checking bench.
+     - The conversion deck in test mode raises TEST_EN 5 ns before a
+       sampling edge (weight bench); the logic bench case is pending with the
+       logic's self-checking bench.
    * - 23
      - Bootstrap stress rule cannot hold as written
      - moderate
      - Bulk at VSS; rule on abs(VGS), abs(VGD), abs(VDS).
-     - Tracking bench prints the largest terminal-pair voltages: 1.54 V at
-       tt against 1.32 V, not met, listed as bootstrap_stress.
+     - Tracking bench post script, project row bootstrap_stress: 1.072,
+       1.060 and 1.054 VDD at tt, slow and fast (schematic, signoff sim of
+       2026-12-23).
    * - 24
      - Gate pull-down overstress
      - moderate
-     - Pull-down cascoded with its gate at VDD; the cascode protects only
-       while tracking, so M13 still sees 1.47 V at turn-off.
-     - Tracking bench with the overrange input at 1.32 V: 1.79 V, not met,
-       listed as bootstrap_stress.
+     - Pull-down cascoded with its gate at VDD. At turn-off the gate is first
+       brought to about VDD through the boot capacitor, then a weak pull-down
+       finishes through the wide cascode.
+     - Tracking bench with a third switch whose input is held at VDD (1.32 V
+       at fast): included in bootstrap_stress, met at every corner.
    * - R2-1
      - The transistor weight run reads 192 LSB whatever C1 weighs
      - serious
@@ -198,3 +199,100 @@ digitise its weight.
      - Code 12 measures C1 directly; the sine estimator iterates (model).
      - tests/test_weight_bench.py recovers C1 set 4 and 10 LSB off;
        the sine estimator test is pending with the model.
+   * - 25
+     - Decision capture race seen: DECP led BITCLK by 0.11 ns at tt and
+       trailed it at slow with the logic's pin loads
+     - serious
+     - Decision gates return to zero while CLKC is low; ready is DECP or
+       DECN; BITCLK comes two long-channel inverters later; the logic stores
+       each decision once, in a latch that closes as its cycle's flag rises.
+     - benches/comparator_loop.sp with 41 fF on DECP, 71 fF on BITCLK and kit
+       registers: BITCLK 0.58 to 0.89 ns after DECP settles, DECP held 0.57
+       to 1.70 ns after the register clock (project rows decision_lag and
+       decision_hold, met at tt, slow and fast, schematic).
+   * - 26
+     - Reference short when both registers of a capacitor are set
+     - serious
+     - UP and DN from one stored decision and the cycle's flag; the driver
+       selects VCM with both high.
+     - benches/switch.sp: 0.00013, 0.000015 and 0.0035 nA from VREFP with
+       both high at tt, slow and fast (project row reference_short). Power at
+       tt is pending with the whole-circuit run.
+   * - 27
+     - Whole-circuit runs stop on 'timestep too small'
+     - serious
+     - Cause found so far: the Newton solution turns to NaN on a large step
+       through a switching event and stays NaN at every smaller step
+       (doc/notes/timestep-stops.md). The device that returns NaN is not
+       found yet.
+     - Conversion and weight at every corner: open, listed in
+       signoff/pending.
+   * - 28
+     - Sampling switch leaks at fast with its middle node at VDD
+     - serious
+     - Middle node held at VCM in hold; plate side two minimum-length devices
+       in series (0.433 nA at ff, 1.32 V, 70 C, VGS = 0, VDS = VDD/2).
+     - Droop at fast from the sampling edge through a conversion's switching:
+       0.282 LSB; tracking at fast 0.096 LSB (schematic).
+   * - 29
+     - Start-up conversion with no sample
+     - moderate
+     - CONV_EN only after a falling CLK edge that follows reset, and low at
+       once while CLK is high.
+     - Conversion bench prints early_done (project row startup), pending
+       with the whole-circuit run; a transistor run of the logic alone with
+       RST_N released while CLK was low showed no CONV_EN before the first
+       falling edge.
+   * - 30
+     - TEST_SIGN changes while DONE is still high
+     - moderate
+     - TEST_SIGN is a register loaded as the last cycle's flag rises, so it
+       changes only with a new conversion's decisions.
+     - Weight bench prints test_sign_changes (project row test_sign_hold),
+       pending with the whole-circuit run; the logic bench case is pending
+       with the logic's self-checking bench.
+   * - 31
+     - Tracking figure counts a fixed aperture delay
+     - moderate
+     - Gain, offset and one delay fitted in scripts/tracking_post.py.
+     - Tracking at tt, slow and fast: 0.031, 0.079 and 0.096 LSB with 0.84,
+       2.08 and 0.86 ns of delay (project row aperture_delay, schematic).
+   * - 32
+     - CPU time of the whole-circuit run
+     - moderate
+     - Benches at the port table's shortest times with idle steps up to
+       10 ns; decisions stored once; drivers cut from 28 to 14 MOSFETs; the
+       circuit went from 2,440 to 1,878 MOSFETs.
+     - cpu_s printed by the conversion and weight benches (project rows
+       conversion_cpu and weight_cpu), pending: runs to 1.5 us took 528 to
+       618 CPU-s.
+   * - 33
+     - A stale latch passes the completion check
+     - serious
+     - As row 25: no stale decision survives the reset phase.
+     - benches/comparator_loop.sp with the sign changing at 0.1 LSB right
+       after two equal decisions, at every corner: no wrong decision.
+   * - 34
+     - Hold leak survives the middle node at VCM
+     - serious
+     - As row 28: stacked plate-side devices sized for 0.45 nA at fast.
+     - Droop bench at fast, worst input, from the sampling edge.
+   * - 35
+     - CPU budget not met by the plan's own measures
+     - moderate
+     - As row 32. The logic needs 1,476 MOSFETs for its 21 flip-flops and 12
+       latches, so the whole circuit holds 1,878 against 1,500.
+     - cpu_s at every corner, pending.
+   * - 36
+     - Test-mode return races the sampling
+     - moderate
+     - The measured capacitor returns to VCM with CONV_EN, two kit delay
+       cells after the LSB-side reset has opened, and the first comparison
+       waits for the loop's settling delay.
+     - Transistor test-mode run of C8 pairs pending (weight_large_input).
+   * - 37
+     - Code 12 missing from the port table
+     - moderate
+     - Code 12 in the port table and the datasheet.
+     - Weight bench uses code 12.
+

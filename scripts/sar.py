@@ -27,14 +27,20 @@ def reconstruct(bits, weights=NOMINAL_WEIGHTS):
     return signs[..., :-1] @ weights + 0.5 * signs[..., -1]
 
 
+def finite_pairs(first, second, least, what):
+    """Two equal-length, finite 1-D arrays of at least `least` values each."""
+    first = np.asarray(first, float)
+    second = np.asarray(second, float)
+    if first.shape != second.shape or first.ndim != 1 or first.size < least:
+        raise ValueError(f"need at least {least} pairs of {what}")
+    if not (np.isfinite(first).all() and np.isfinite(second).all()):
+        raise ValueError(f"{what} must be finite")
+    return first, second
+
+
 def best_fit_error(measured, ideal):
     """Worst deviation from the least-squares line through (ideal, measured): (worst, gain, offset)."""
-    measured = np.asarray(measured, float)
-    ideal = np.asarray(ideal, float)
-    if measured.shape != ideal.shape or measured.ndim != 1 or measured.size < 3:
-        raise ValueError("need at least three pairs of measured and ideal values")
-    if not (np.isfinite(measured).all() and np.isfinite(ideal).all()):
-        raise ValueError("values must be finite")
+    measured, ideal = finite_pairs(measured, ideal, 3, "measured and ideal values")
     gain, offset = np.polyfit(ideal, measured, 1)
     residue = measured - (gain * ideal + offset)
     return float(np.max(np.abs(residue))), float(gain), float(offset)

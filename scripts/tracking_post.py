@@ -38,12 +38,7 @@ def fit_delay(time, source, edges, held, iterations=50):
 
     Returns (delay, gain, offset, residue). A positive delay means the held value
     belongs to the input before the clock edge."""
-    edges = np.asarray(edges, float)
-    held = np.asarray(held, float)
-    if edges.shape != held.shape or edges.ndim != 1 or edges.size < 4:
-        raise ValueError("need at least four sampling edges with held values")
-    if not (np.isfinite(edges).all() and np.isfinite(held).all()):
-        raise ValueError("edges and held values must be finite")
+    edges, held = sar.finite_pairs(edges, held, 4, "sampling edges and held values")
     delay = 0.0
     for _ in range(iterations):
         at = edges - delay

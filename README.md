@@ -13,31 +13,36 @@ weights is done outside the macro.
 
 ```
  VINP ──[sar_bootstrap]── TOPP ──┬──────────────┐
-                                 │   cdac_array │   ┌────────────┐ XP,XN ┌────────────┐ BITCLK
- VINN ──[sar_bootstrap]── TOPN ──┤  (C1..C11,   ├──>│ comparator ├──────>│ ready_loop ├───────┐
-                                 │   Ca, dummy) │   └─────▲──────┘       └─────▲──────┘       │
-                  22 bottom plates ▲  LSBP/LSBN ▲         │ CLKC   DECP        │ CONV_EN      │
-            cdac_switch x22 ───────┘ cdac_reset ┘         └────────────────────┴──── sar_logic ┘
-            (VREFP / VCM / VREFN)                       CLK RST_N TEST_EN TEST_CAP ──> DOUT DONE TEST_SIGN
+                                 │   cdac_array │   ┌────────────┐ DECP,DECN ┌────────────┐ BITCLK
+ VINN ──[sar_bootstrap]── TOPN ──┤  (C1..C11,   ├──>│ comparator ├──────────>│ ready_loop ├───────┐
+                                 │   Ca, dummy) │   └─────▲──────┘           └─────▲──────┘       │
+                  22 bottom plates ▲  LSBP/LSBN ▲         │ CLKC       DECP        │ CONV_EN      │
+            cdac_switch x22 ───────┘ cdac_reset ┘         └────────────────────────┴──── sar_logic ┘
+            (VREFP / VCM / VREFN)                           CLK RST_N TEST_EN TEST_CAP ──> DOUT DONE TEST_SIGN
 ```
 
 ## Results
 
-The table below gives the specification's rows as measured by the whole `signoff run
-signoff/ortolan.toml` in `.ci/run` on 2026-12-22. Every figure is from the schematic
-(transistors with junction areas and estimated wire loads); no block is drawn yet and the model
-is not built. signoff/pending gives the reason for every row that is not met.
+The table below gives the specification's rows and the project's own rows. Every figure is from
+the schematic (transistors with junction areas and estimated wire loads), from `signoff sim
+signoff/ortolan.toml BENCH --corner tt,slow,fast` runs of 2026-12-23 on the committed design; no
+block is drawn yet and the model is not built. signoff/pending gives the reason for every row that
+is not met.
 
-| Row | Limit | Figure | Status |
+| Row | Limit | Figure (tt, slow, fast) | Status |
 |---|---|---|---|
-| conversion_tt, code error at tt | 2 LSB | 122.7 LSB | missed: decision capture race at large inputs |
-| conversion, every corner | 4 LSB | no value at slow and fast | the runs stop on 'timestep too small' |
-| power at tt, 100 kS/s | 15 uW | 85.8 uW (VDD 1.89, VREFP 83.9, VCM 0.003) | missed: VREFP to VREFN current after the start-up conversion |
-| weight, C1 against the model procedure | 0.5 LSB | 0.125 LSB at fast; no value at tt and slow | tt and slow runs stop on 'timestep too small' |
-| settling at slow | 0.5 LSB | 5.1e-6 LSB | met |
-| droop at fast | 0.5 LSB | 0.0024 LSB | met |
-| tracking, every corner | 0.5 LSB | 1.01 tt, 0.86 slow, 3.02 fast | missed |
-| comparator noise (stretch, estimate from .noise) | 300 uV | 162 slow to 277 fast | met |
+| conversion_tt, conversion, power | 2 LSB, 4 LSB, 15 uW | none | not measured: the whole-circuit runs stop on 'timestep too small' (a NaN in ngspice's Newton solution) |
+| weight, C1 against the model procedure | 0.5 LSB | none | not measured: the test-mode run stops the same way |
+| settling at slow | 0.5 LSB | 0.0085 LSB | met |
+| droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.282 LSB | met |
+| tracking, 50 kHz full-scale sine | 0.5 LSB | 0.031, 0.079, 0.096 LSB | met |
+| comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
+| decision_lag, BITCLK after DECP settles (project) | at least 0.3 ns | 0.68, 0.89, 0.58 ns | met |
+| decision_hold, DECP after the register clock (project) | at least 0.3 ns | 0.82, 1.70, 0.57 ns | met |
+| reference_short, VREFP current with UP and DN high (project) | 10 nA | 0.00013, 0.000015, 0.0035 nA | met |
+| bootstrap_stress, largest terminal-pair voltage (project) | 1.1 VDD | 1.072, 1.060, 1.054 VDD | met |
+| aperture_delay, fitted sampling delay (project) | 3 ns | 0.84, 2.08, 0.86 ns | met |
+| conversion_time, conversion_cpu, weight_cpu, startup, test_sign_hold (project) | 700 ns, 1,500 s, 1,500 s, 0, 0 | none | not measured with the whole-circuit runs |
 | calibrated DNL, INL, SNDR (model) | 0.7 LSB, 1.0 LSB, 57 dB | none | model not built |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, 0 ns slack | none | not built |
 

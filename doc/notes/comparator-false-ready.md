@@ -11,3 +11,8 @@ Fix: sense NMOS lengthened to 1 um, NOR NMOS in the SR latch widened to
 and loop bench (benches/comparator_loop.sp, schematic) then gave at least
 0.80 V between XP and XN at ready and DECP 0.42 ns or more ahead of BITCLK
 at all three corners.
+
+The detector described here watched XP and XN through skewed inverters. It was
+replaced by ready taken from the return-to-zero decision gates, which fire
+only when one side is above and the other below its threshold
+(decision-handoff.md).

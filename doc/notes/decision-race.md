@@ -14,12 +14,13 @@ for 0.2 mV and 100 mV inputs, before the comparator's integration-node reset
 was widened and its tail was held in reset. A near full-scale first decision
 resolves faster than either of those inputs.
 
-Fix to take: longer channels (L = 0.6 um, N and P) in the two middle
-inverters of the BITCLK chain, which leaves CLKC timing alone. A whole-circuit
-run of that change at tt (schematic, stopped at 3.9 us, so the start-up
-conversion and the +0.93 V conversion only) gave DECP 0.50 ns ahead of
-BITCLK, stored the first decision of the +0.93 V conversion correctly, and
-the VREFP-to-VREFN current after the start-up conversion was gone. It is not
-in the schematic yet, because the whole sign-off run could not be repeated
-after it; the comparator and loop bench should also be rerun with a 0.9 V
-input.
+The longer BITCLK inverters were not kept, because they only widen the race.
+The fix taken is structural (decision-handoff.md): the comparator's decision
+gates return to zero while CLKC is low, ready is taken from DECP or DECN
+themselves, and the logic stores each decision once, in a latch that closes as
+its cycle's flag rises. The comparator and loop bench with the logic's pin
+loads gives BITCLK 0.58 to 0.89 ns after DECP has settled and DECP held 0.57 to
+1.70 ns after the register's clock over tt, slow and fast (schematic,
+signoff sim of 2026-12-23). UP and DN of a capacitor come from that one stored
+decision and its cycle's flag, so they are never both high, and the driver
+selects VCM if they are (reference-short.md).

@@ -40,8 +40,8 @@ kept one reference device off while the other input was high. With both
 inputs high it turned both on. The whole circuit then drew 784 uA from VREFP
 to VREFN, the current behind 85.8 uW at tt.
 
-UP and DN are to come from one stored decision and a done flag in the
-conversion logic, so that they are never both high. The driver does not rely
+In the conversion logic UP and DN now come from one stored decision and its
+cycle's flag, so they are never both high. The driver does not rely
 on it, since both inputs high select VCM.
 
 ## Results

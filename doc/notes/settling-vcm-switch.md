@@ -19,3 +19,9 @@ Fix: VCM gate widened to 4 um, two fingers, on both devices. The bench then
 gave 0.0033 LSB at slow with an 18.1 ns window, and 5.1e-6 LSB in the whole
 run of the configuration, after the junction perimeters were corrected as
 well.
+
+The driver was later cut to 14 MOSFETs (reference-short.md). Its VCM path is
+now a single NMOS of 8 um in four fingers, which settles the MSB plate from
+VCM to a reference within 1.8 ns at slow. The return to VCM takes 19 ns at
+slow and falls in the tracking phase. The settling row stays met (0.0085 LSB
+at slow, schematic, signoff sim of 2026-12-23).

@@ -60,17 +60,65 @@ deck's 1 ns largest step limits the step through a regeneration. This agrees
 with the earlier runs in which chgtol 1e-16 or a 0.1 ns largest step ran
 through.
 
+## The failing iterate is NaN
+
+The repaired circuit (new comparator, loop, bootstrap, drivers and logic)
+stops the same way: at tt at 707.7 ns during the first regeneration of the
+start-up conversion, and in other runs at 719 to 772 ns and at 1.5 us, a CLK
+edge. A run of the 707.7 ns case with ngspice's debug output switched on
+(set ngdebug) printed, for every failed iteration down to the smallest step,
+
+    Warning: non-convergence, node vrefp is nan
+
+so the Newton solution itself is NaN. vrefp is only the first node that the
+convergence test reaches that is not tied to a source (the bench's sources
+come first in the node list), which is why every stop seen so far named
+vrefp or vrefn whatever the circuit did. Once NaN, the solution stays NaN at
+every smaller step down to 1.25e-20 s. With itl4 (the iteration limit of a
+time point) at 4, 6, 50 or 200 instead of 10, the case stopped at the same
+time point, which suggests that the NaN comes in the first iterations from
+the last accepted solution itself, not from a Newton iterate that ran away.
+
+Runs of that case that changed one thing each (schematic, tt, to 800 ns):
+
+| Change | Result |
+|---|---|
+| none | stop at 707.7 ns |
+| kit decoupling capacitors on the references replaced by plain 1 pF | ran to 800 ns |
+| VREFP decoupling capacitor removed | ran to 800 ns |
+| all three removed, default chgtol (whole run) | stop at 731 ns |
+| largest step 1 ns | stop at 739.5 ns |
+| KLU | stop at 718.9 ns |
+| itl4 4, 6, 50 or 200 | stop at 707.7 ns |
+| chgtol 1e-15 | ran to 800 ns, 2.1 times the points |
+| chgtol 1e-16 | ran to 800 ns, 3.5 times the points |
+| breakpoints every 0.1 ns from 700 to 800 ns | ran to 800 ns, 54 points a ns |
+| chgtol 1e-15 (whole runs) | stop at 772 ns (slow) and 1.5 us (fast) |
+
+A quicker case came with the repaired deck at the slow corner: it stops at
+82.8 ns, during the supply ramp, after 28 CPU-s. All of its 16 accepted points
+are 10 ns apart (the deck's tstep, which caps the step), while VDD rises
+through 0.45 V and the logic's internal nodes move 0.15 V in one step as its
+gates start to switch. The truncation test did not shorten those steps: it
+allows each capacitor a charge error of chgtol (1e-14 C), more than the whole
+charge of a logic node (a few fF times a few hundred mV), so the step is set
+by the deck's largest step and the large capacitors alone. This is the same
+reading as for the comparator's regeneration above.
+
+Not shown: which device's evaluation returns NaN. The candidates are the kit's
+compiled PSP and r3_cmc models, evaluated on the wild iterate of a large step
+through a switching event; the circuits with and without the resistor stop
+alike.
+
 ## Fix
 
-Not settled. Steps of at most 0.1 ns through the regeneration remove this
-stop. A 0.1 ns largest step over the whole run cost four times the CPU
-time in an earlier run. A circuit change that shortens the slow approach to the latch's
-firing was not tried.
-
-The new settling delay (a kit resistor charging a cap_cmim into a NAND) has
-no starved device, but it does not act on this mechanism, since the old chain
-was idle at the stop. The new comparator and ready loop, put into the
-committed circuit with its old logic, ran the same slow deck to 3 us without
-a stop, through the twelve decisions of the first conversion. That is one run,
-and any change of timing moves the stops, so it does not show that the
-mechanism is gone.
+Not settled. Every change that passed one stop (a tighter chgtol, smaller
+steps through the switching event, plain capacitors) moved the NaN to another
+event in a later or whole run, and none was kept. The new settling delay (a
+kit resistor charging a cap_cmim into a NAND) has no starved device, but the
+stops of the repaired circuit come at comparator regenerations, at the delay
+node's crossing of the NAND threshold and at a CLK edge alike, so no block
+change alone is expected to remove them. The next step is to find the device
+that returns NaN, by evaluating each compiled model at the last accepted
+solution and at the first failed iterate, and to keep its iterate in range
+(its junction and gate voltages). Tolerances stay at reltol 1e-4.

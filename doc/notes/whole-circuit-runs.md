@@ -29,3 +29,17 @@ for CI (3.6 us of simulated time in 20 minutes). Still open.
 The cost is CPU time: a 1 ns step over 22.6 us gives at least 22,600 time
 points at about 0.1 s each, against the plan's 15 CPU-minutes for nine
 conversions.
+
+## After the repairs
+
+The whole-circuit benches now clock at the port table's shortest times (200 ns
+high, 800 ns low, 9.5 us in all), ramp the inputs with the references so that
+the operating point at t = 0 has every node at 0 V, and let idle steps grow to
+10 ns. The deck's loosened vntol, abstol and rshunt are gone. The runs still
+stop on 'timestep too small', now known to be a NaN in the Newton solution
+(timestep-stops.md). Two runs that stopped at 1.5 us, after the supply ramp
+and the start-up conversion, took 528 CPU-s (fast) and 618 CPU-s (tt, with
+chgtol 1e-15), so nine conversions would take several times the 1,500 s
+budget. A run to 740 ns at tt counted 3.5 Newton iterations a time point, 30%
+of time points rejected and 20 ms for each iteration, 87% of it in device
+evaluation of the 1,878 MOSFETs (1,476 of them in the logic).
