@@ -14,7 +14,7 @@ KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcel
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic test signoff conversion clean
+.PHONY: all netlists logic test signoff conversion whole-circuit crossings clean
 
 all: netlists logic
 
@@ -47,8 +47,27 @@ test: build/.python-packages
 signoff: all build/.python-packages
 	signoff run $(CONFIG)
 
-conversion: all build/.python-packages
-	signoff sim $(CONFIG) conversion --corner tt
+# Whole-circuit runs outlast CI's time-out of their benches, so these targets
+# use the same configuration with eight times its patience.
+LONG := build/whole_circuit.toml
+
+$(LONG): $(CONFIG)
+	@mkdir -p build
+	printf 'include  = "$(CONFIG)"\nname     = "ortolan"\npatience = 8\n' > $@
+
+conversion: all build/.python-packages $(LONG)
+	signoff sim $(LONG) conversion --corner tt --out build/signoff/conversion
+
+whole-circuit: all build/.python-packages $(LONG)
+	signoff sim $(LONG) conversion weight --corner tt,slow,fast --out build/signoff/whole_circuit
+
+# Each block's shortest bench at the crossings of the supply, temperature and
+# passive ranges, outside CI
+CROSSING_BENCHES := comparator_loop comparator_noise switch tracking settling droop
+
+crossings: all build/.python-packages
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow,fast_low,slow_bcs,fast_wcs \
+	  -j 2 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -2,6 +2,12 @@
 * conversion.sp - whole-macro conversion of nine held inputs
 * ==============================================================================
 
+* chgtol is tightened from 1e-14 C, and the largest step is 1 ns. With the
+* default, the truncation test allows more charge error than a logic node holds,
+* steps of 10 ns run through switching gates, and the Newton solution turns to
+* NaN (design note on the timestep stops).
+.options chgtol=1e-15
+
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
 .param lsb={2.0/1024}
 .param vd0={0.37*lsb}
@@ -105,7 +111,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 10n 9.5u
+tran 1n 9.5u
 wrdata conversion.dat v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 rusage time
 .endc

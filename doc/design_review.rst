@@ -209,7 +209,9 @@ digitise its weight.
      - benches/comparator_loop.sp with 41 fF on DECP, 71 fF on BITCLK and kit
        registers: BITCLK 0.58 to 0.89 ns after DECP settles, DECP held 0.57
        to 1.70 ns after the register clock (project rows decision_lag and
-       decision_hold, met at tt, slow and fast, schematic).
+       decision_hold, met at tt, slow and fast, schematic). A planted fault
+       with the two BITCLK inverters at minimum length gives 0.13 ns at fast
+       and is caught by decision_lag.
    * - 26
      - Reference short when both registers of a capacitor are set
      - serious

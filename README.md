@@ -63,6 +63,10 @@ This one passes the tests of the measurement scripts:
     make test
 
 `.ci/run` builds everything, runs the tests and runs `signoff run signoff/ortolan.toml` whole.
+The whole-circuit conversion and weight runs need more CPU time than CI gives their benches, so
+in CI they end on their time-out and stay on the pending list. `make whole-circuit` runs both
+benches at tt, slow and fast with eight times the time-out, and `make conversion` runs the
+conversion at tt the same way.
 
 ## Layout of the repository
 
