@@ -262,12 +262,12 @@ digitise its weight.
    * - 32
      - CPU time of the whole-circuit run
      - moderate
-     - Benches at the port table's shortest times with idle steps up to
-       10 ns; decisions stored once; drivers cut from 28 to 14 MOSFETs; the
-       circuit went from 2,440 to 1,878 MOSFETs.
+     - Benches at the port table's shortest times; decisions stored once;
+       drivers cut from 28 to 14 MOSFETs; the circuit went from 2,440 to
+       1,878 MOSFETs.
      - cpu_s printed by the conversion and weight benches (project rows
-       conversion_cpu and weight_cpu), pending: runs to 1.5 us took 528 to
-       618 CPU-s.
+       conversion_cpu and weight_cpu), pending: the tt run took 1,289 CPU-s
+       to its stop at 1.84 us.
    * - 33
      - A stale latch passes the completion check
      - serious

@@ -31,7 +31,7 @@ is not met.
 
 | Row | Limit | Figure (tt, slow, fast) | Status |
 |---|---|---|---|
-| conversion_tt, conversion, power | 2 LSB, 4 LSB, 15 uW | none | not measured: the whole-circuit runs stop on 'timestep too small' (a NaN in ngspice's Newton solution) |
+| conversion_tt, conversion, power | 2 LSB, 4 LSB, 15 uW | none | not measured: the whole-circuit runs stop on 'timestep too small' (a NaN in ngspice's Newton solution), at tt in the second conversion |
 | weight, C1 against the model procedure | 0.5 LSB | none | not measured: the test-mode run stops the same way |
 | settling at slow | 0.5 LSB | 0.0085 LSB | met |
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.282 LSB | met |

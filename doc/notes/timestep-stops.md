@@ -94,6 +94,7 @@ Runs of that case that changed one thing each (schematic, tt, to 800 ns):
 | chgtol 1e-16 | ran to 800 ns, 3.5 times the points |
 | breakpoints every 0.1 ns from 700 to 800 ns | ran to 800 ns, 54 points a ns |
 | chgtol 1e-15 (whole runs) | stop at 772 ns (slow) and 1.5 us (fast) |
+| chgtol 1e-15 and largest step 1 ns (repaired deck) | ran to 1.8 us at tt, slow and fast (960 to 1,087 CPU-s); whole runs stopped at 1.84 us (conversion, tt, 1,289 CPU-s) and 1.75 us (weight, tt) |
 
 A quicker case came with the repaired deck at the slow corner: it stops at
 82.8 ns, during the supply ramp, after 28 CPU-s. All of its 16 accepted points
@@ -114,7 +115,11 @@ alike.
 
 Not settled. Every change that passed one stop (a tighter chgtol, smaller
 steps through the switching event, plain capacitors) moved the NaN to another
-event in a later or whole run, and none was kept. The new settling delay (a
+event in a later or whole run. The whole-circuit deck keeps chgtol 1e-15 and a
+1 ns largest step, both tighter than before, because together they carried
+every corner through the supply ramp and the start-up conversion, but the tt
+runs still stopped in the next conversion, and the pair costs about twice the
+time points. The new settling delay (a
 kit resistor charging a cap_cmim into a NAND) has no starved device, but the
 stops of the repaired circuit come at comparator regenerations, at the delay
 node's crossing of the NAND threshold and at a CLK edge alike, so no block

@@ -33,13 +33,16 @@ conversions.
 ## After the repairs
 
 The whole-circuit benches now clock at the port table's shortest times (200 ns
-high, 800 ns low, 9.5 us in all), ramp the inputs with the references so that
-the operating point at t = 0 has every node at 0 V, and let idle steps grow to
-10 ns. The deck's loosened vntol, abstol and rshunt are gone. The runs still
-stop on 'timestep too small', now known to be a NaN in the Newton solution
-(timestep-stops.md). Two runs that stopped at 1.5 us, after the supply ramp
-and the start-up conversion, took 528 CPU-s (fast) and 618 CPU-s (tt, with
-chgtol 1e-15), so nine conversions would take several times the 1,500 s
-budget. A run to 740 ns at tt counted 3.5 Newton iterations a time point, 30%
-of time points rejected and 20 ms for each iteration, 87% of it in device
-evaluation of the 1,878 MOSFETs (1,476 of them in the logic).
+high, 800 ns low, 9.5 us in all) and ramp the inputs with the references, so
+that the operating point at t = 0 has every node at 0 V. The deck's loosened
+vntol, abstol and rshunt are gone. The runs still stop on 'timestep too
+small', now known to be a NaN in the Newton solution (timestep-stops.md).
+
+With a 10 ns largest step, two runs that stopped at 1.5 us, after the supply
+ramp and the start-up conversion, took 528 CPU-s (fast) and 618 CPU-s (tt,
+with chgtol 1e-15). A run to 740 ns at tt counted 3.5 Newton iterations a time
+point, 30% of time points rejected and 20 ms for each iteration, 87% of it in
+device evaluation of the 1,878 MOSFETs (1,476 of them in the logic). The deck
+now keeps chgtol 1e-15 and a 1 ns largest step, and the tt run then took
+1,289 CPU-s to its stop at 1.84 us, so nine conversions would take several
+times the 1,500 s budget.
