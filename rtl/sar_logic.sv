@@ -135,7 +135,6 @@ module sar_logic (
     // Loop control and outputs
     // -------------------------------------------------------------------------
 
-    // DONE waits one gate delay so the last decision is stored first
     logic sign_q;
 
     always_ff @(posedge made_q[CYCLES] or negedge RST_N) begin
@@ -143,6 +142,7 @@ module sar_logic (
         else        sign_q <= negative;
     end
 
+    // DONE waits one gate delay so the last decision is stored first
     (* keep *)
     sg13g2_dlygate4sd3_1 u_done (.A(made_q[CYCLES]), .X(DONE));
 

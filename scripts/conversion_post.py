@@ -19,10 +19,15 @@ QUIET_AFTER_DONE = 50e-9
 QUIET_BEFORE_TRACK = 20e-9
 
 
+def logic_threshold(wave):
+    """Half the settled supply, where the digital outputs are read."""
+    return wave["v(vdd)"][-1] / 2
+
+
 def conversions(wave):
     """One record per falling CLK edge: sampling time, input, decisions and conversion time."""
     time = wave["time"]
-    threshold = wave["v(vdd)"][-1] / 2
+    threshold = logic_threshold(wave)
     falls = sar.crossings(time, wave["v(clk)"], threshold, rising=False)
     rises = sar.crossings(time, wave["v(clk)"], threshold, rising=True)
     dones = sar.crossings(time, wave["v(done)"], threshold, rising=True)
@@ -71,7 +76,7 @@ def cpu_seconds(log):
 
 def early_done(wave, records):
     """DONE rises before the first sample: a conversion of plates that were never sampled."""
-    threshold = wave["v(vdd)"][-1] / 2
+    threshold = logic_threshold(wave)
     dones = sar.crossings(wave["time"], wave["v(done)"], threshold, rising=True)
     return int(np.sum(dones < records[0]["sample"]))
 
@@ -79,7 +84,7 @@ def early_done(wave, records):
 def sign_changes_while_done(wave):
     """TEST_SIGN edges that come while DONE is high, when a tester reads DOUT and TEST_SIGN."""
     time = wave["time"]
-    threshold = wave["v(vdd)"][-1] / 2
+    threshold = logic_threshold(wave)
     edges = np.concatenate([sar.crossings(time, wave["v(test_sign)"], threshold, rising=rising) for rising in (True, False)])
     return int(np.sum(sar.value_at(time, wave["v(done)"], edges) > threshold))
 
