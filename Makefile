@@ -6,15 +6,19 @@ SHELL      := /bin/bash
 PYTHON     ?= python3
 XSCHEM     ?= xschem
 YOSYS      ?= yosys
+MAGIC      ?= magic
+KLAYOUT_PY ?= $(PYTHON_EXE)
 CELLS      := sar_bootstrap cdac_array cdac_switch cdac_reset comparator ready_loop
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 LOGIC      := build/logic/sar_logic.spice
 CONFIG     := signoff/ortolan.toml
 KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := build/layout/cdac_array.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic test signoff conversion whole-circuit crossings clean
+.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings clean
 
 all: netlists logic
 
@@ -35,6 +39,21 @@ build/logic/sar_logic.v: rtl/*.sv flow/synth.tcl
 
 $(LOGIC): build/logic/sar_logic.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_CELLS) $@
+
+# Magic exits with 0 after a script error, so the target checks that the GDS was written.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/cdac_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: doc/images/cdac_array.png
+
+doc/images/cdac_array.png: $(LAYOUT) scripts/layout_png.py
+	@mkdir -p doc/images
+	$(KLAYOUT_PY) scripts/layout_png.py $< $@
 
 build/.python-packages: requirements.txt
 	@mkdir -p build

@@ -7,6 +7,7 @@ E {}
 T {cdac_array - both CDAC sides, split array} -400 -600 0 0 0.4 0.4 {}
 T {Cu 3.6 um square: 20.0 fF. Ca 3.72 um square: 16/15 Cu. Dummy bottom at VCM.} -400 -560 0 0 0.3 0.3 {}
 T {Instance arrays with m=1: every unit is its own cap_cmim in the netlist and draws its own mismatch.} -400 -530 0 0 0.3 0.3 {}
+T {Wire loads come from the extracted layout. VSS holds the ring of shorted dummies.} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -370 0 0 {name=p1 lab=TOPP}
 C {iopin.sym} -200 -340 0 0 {name=p2 lab=TOPN}
 C {iopin.sym} -200 -310 0 0 {name=p3 lab=LSBP}
@@ -76,46 +77,6 @@ C {lab_pin.sym} 840 530 0 0 {name=l24 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CPBRIDGE model=cap_cmim w=3.72e-6 l=3.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 0 {name=l25 sig_type=std_logic lab=LSBP}
 C {lab_pin.sym} 1000 530 0 0 {name=l26 sig_type=std_logic lab=TOPP}
-T {Side P: wire loads, 3f on the top node across 31 units and Ca, 2f on the LSB node, 0.5f a unit on each bottom plate} 150 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CPWIRETOP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l27 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 200 830 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 800 0 0 {name=CPWIRELSB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 770 0 0 {name=l29 sig_type=std_logic lab=LSBP}
-C {lab_pin.sym} 320 830 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 440 800 0 0 {name=CPWIRE1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 440 770 0 0 {name=l31 sig_type=std_logic lab=BP1}
-C {lab_pin.sym} 440 830 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 800 0 0 {name=CPWIRE2 model=cparasitic C=3.5f spiceprefix=X}
-C {lab_pin.sym} 560 770 0 0 {name=l33 sig_type=std_logic lab=BP2}
-C {lab_pin.sym} 560 830 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 800 0 0 {name=CPWIRE3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 680 770 0 0 {name=l35 sig_type=std_logic lab=BP3}
-C {lab_pin.sym} 680 830 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=CPWIRE4 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l37 sig_type=std_logic lab=BP4}
-C {lab_pin.sym} 800 830 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 800 0 0 {name=CPWIRE5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 920 770 0 0 {name=l39 sig_type=std_logic lab=BP5}
-C {lab_pin.sym} 920 830 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=CPWIRE6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 0 {name=l41 sig_type=std_logic lab=BP6}
-C {lab_pin.sym} 1040 830 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1160 800 0 0 {name=CPWIRE7 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1160 770 0 0 {name=l43 sig_type=std_logic lab=BP7}
-C {lab_pin.sym} 1160 830 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 800 0 0 {name=CPWIRE8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 0 {name=l45 sig_type=std_logic lab=BP8}
-C {lab_pin.sym} 1280 830 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 800 0 0 {name=CPWIRE9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 770 0 0 {name=l47 sig_type=std_logic lab=BP9}
-C {lab_pin.sym} 1400 830 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1520 800 0 0 {name=CPWIRE10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 0 {name=l49 sig_type=std_logic lab=BP10}
-C {lab_pin.sym} 1520 830 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1640 800 0 0 {name=CPWIRE11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1640 770 0 0 {name=l51 sig_type=std_logic lab=BP11}
-C {lab_pin.sym} 1640 830 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {Side N: MSB groups C1 to C7 on TOPN} 150 1020 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CN1[12:1] model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l53 sig_type=std_logic lab=TOPN*12}
@@ -157,43 +118,3 @@ C {lab_pin.sym} 840 1530 0 0 {name=l76 sig_type=std_logic lab=VCM}
 C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=CNBRIDGE model=cap_cmim w=3.72e-6 l=3.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 0 {name=l77 sig_type=std_logic lab=LSBN}
 C {lab_pin.sym} 1000 1530 0 0 {name=l78 sig_type=std_logic lab=TOPN}
-T {Side N: wire loads as on side P} 150 1620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1800 0 0 {name=CNWIRETOP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 1770 0 0 {name=l79 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 200 1830 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1800 0 0 {name=CNWIRELSB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 0 {name=l81 sig_type=std_logic lab=LSBN}
-C {lab_pin.sym} 320 1830 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 440 1800 0 0 {name=CNWIRE1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 440 1770 0 0 {name=l83 sig_type=std_logic lab=BN1}
-C {lab_pin.sym} 440 1830 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 1800 0 0 {name=CNWIRE2 model=cparasitic C=3.5f spiceprefix=X}
-C {lab_pin.sym} 560 1770 0 0 {name=l85 sig_type=std_logic lab=BN2}
-C {lab_pin.sym} 560 1830 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 1800 0 0 {name=CNWIRE3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 680 1770 0 0 {name=l87 sig_type=std_logic lab=BN3}
-C {lab_pin.sym} 680 1830 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 1800 0 0 {name=CNWIRE4 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 0 {name=l89 sig_type=std_logic lab=BN4}
-C {lab_pin.sym} 800 1830 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 1800 0 0 {name=CNWIRE5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 920 1770 0 0 {name=l91 sig_type=std_logic lab=BN5}
-C {lab_pin.sym} 920 1830 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 1800 0 0 {name=CNWIRE6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 1770 0 0 {name=l93 sig_type=std_logic lab=BN6}
-C {lab_pin.sym} 1040 1830 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1160 1800 0 0 {name=CNWIRE7 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1160 1770 0 0 {name=l95 sig_type=std_logic lab=BN7}
-C {lab_pin.sym} 1160 1830 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 1800 0 0 {name=CNWIRE8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1280 1770 0 0 {name=l97 sig_type=std_logic lab=BN8}
-C {lab_pin.sym} 1280 1830 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 1800 0 0 {name=CNWIRE9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 1770 0 0 {name=l99 sig_type=std_logic lab=BN9}
-C {lab_pin.sym} 1400 1830 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1520 1800 0 0 {name=CNWIRE10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1520 1770 0 0 {name=l101 sig_type=std_logic lab=BN10}
-C {lab_pin.sym} 1520 1830 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1640 1800 0 0 {name=CNWIRE11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1640 1770 0 0 {name=l103 sig_type=std_logic lab=BN11}
-C {lab_pin.sym} 1640 1830 0 0 {name=l104 sig_type=std_logic lab=VSS}
