@@ -18,9 +18,9 @@ LAYOUT     := build/layout/cdac_array.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings clean
+.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings large-input mismatch clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -87,6 +87,15 @@ CROSSING_BENCHES := comparator_loop comparator_noise switch tracking settling dr
 crossings: all build/.python-packages
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow,fast_low,slow_bcs,fast_wcs \
 	  -j 2 --out build/signoff/crossings
+
+# Test-mode pairs at large held inputs and on mismatch samples, outside CI
+large-input: all build/.python-packages
+	signoff sim benches/large_input.toml weight_c1_plus weight_c1_minus --corner fast,fast_low \
+	  -j 4 --out build/signoff/large_input_c1
+	signoff sim benches/large_input.toml weight_c8 --corner fast --out build/signoff/large_input_c8
+
+mismatch: all build/.python-packages
+	signoff sim benches/mismatch.toml weight --corner tt --samples 3 -j 3 --out build/signoff/mismatch
 
 clean:
 	rm -rf build

@@ -2,12 +2,6 @@
 * conversion.sp - whole-macro conversion of nine held inputs
 * ==============================================================================
 
-* chgtol is tightened from 1e-14 C, and the largest step is 1 ns. With the
-* default, the truncation test allows more charge error than a logic node holds,
-* steps of 10 ns run through switching gates, and the Newton solution turns to
-* NaN (design note on the timestep stops).
-.options chgtol=1e-15
-
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
 .param lsb={2.0/1024}
 .param vd0={0.37*lsb}
@@ -79,6 +73,19 @@ rtc3  tc3s  tc3   200
 rtc2  tc2s  tc2   200
 rtc1  tc1s  tc1   200
 rtc0  tc0s  tc0   200
+
+* ------------------------------------------------------------------------------
+* Step limit through the conversions
+* ------------------------------------------------------------------------------
+
+* The kit's compiled PSP model has no Newton limiting. A long step that ends
+* just after CLKC rises holds a whole decision, the iterate of the latches and
+* gates behind DECP runs to kilovolts, and the model's gate currents overflow to
+* NaN (design note on the timestep stops). While CONV_EN is high this load
+* follows a 0.8 GHz sine, which holds the steps to about 70 ps; it only senses
+* CONV_EN.
+bstep step 0 v = v(xdut.conv_en) * sin(5.0265e9 * time)
+cstep step 0 1p
 
 * ------------------------------------------------------------------------------
 * Macro and its pin loads

@@ -67,8 +67,9 @@ digitise its weight.
      - serious
      - Ca's top plate on the LSB node, its bottom plate on the top node.
        LSB-node wire load estimated at 2 fF against 16 Cu.
-     - Weight bench prints every CDAC weight (cdac_w8 to cdac_w11 against
-       15 LSB). Extracted array and model DNL are pending.
+     - cdac_weights on the extracted array (configuration cdac_array, locked
+       row shortfall): 0.076, 0.070 and 0.083 LSB at tt, slow and fast, with
+       the LSB-node parasitic at 0.83 to 1.01% of 16 Cu. Model DNL is pending.
    * - 6
      - Top-plate parasitic shrinks the reach
      - moderate
@@ -97,8 +98,13 @@ digitise its weight.
    * - 10
      - Floating plate turns a driver's channel on at large inputs
      - serious
-     - No plate floats (first fix of the finding).
-     - Weight bench. A transistor test-mode run at large inputs is pending.
+     - No plate floats (first fix of the finding). The test-mode input is
+       held near mid-scale (datasheet, weight measurement).
+     - Weight bench at tt, slow and fast. C1 pairs held at +0.93 V at fast
+       read 4.2 LSB away from charge balance, one decision of a half near the
+       edge of the reach gone the other way (doc/notes/large-input-weights.md,
+       schematic blocks, extracted array). The runs at -0.93 V and at ff,
+       1.08 V, 70 C are pending (weight_large_input).
    * - 11
      - Slope bias of a fixed pair order
      - moderate
@@ -119,8 +125,8 @@ digitise its weight.
    * - 14
      - Floating plate clamped at large inputs
      - serious
-     - No plate floats.
-     - Weight bench; large-input transistor run pending (row 10).
+     - No plate floats. The test-mode input is held near mid-scale.
+     - As row 10.
    * - 15
      - SNDR fallback wrong
      - moderate
@@ -192,7 +198,7 @@ digitise its weight.
      - No transistor run exercises test-mode phase B away from mid-scale
      - serious
      - There is no floating phase B. The measured capacitor stays driven.
-     - A transistor test-mode run at large inputs is pending.
+     - As row 10.
    * - R2-3
      - The weight estimate recovers only about half of C1's error
      - serious
@@ -219,16 +225,17 @@ digitise its weight.
        selects VCM with both high.
      - benches/switch.sp: 0.00013, 0.000015 and 0.0035 nA from VREFP with
        both high at tt, slow and fast (project row reference_short). Power at
-       tt is pending with the whole-circuit run.
+       tt 1.866 uW in the whole-circuit conversion.
    * - 27
      - Whole-circuit runs stop on 'timestep too small'
      - serious
-     - Cause found so far: the Newton solution turns to NaN on a large step
-       through a switching event and stays NaN at every smaller step
-       (doc/notes/timestep-stops.md). The device that returns NaN is not
-       found yet.
-     - Conversion and weight at every corner: open, listed in
-       signoff/pending.
+     - The kit's PSP 103 has no Newton limiting. A step that holds a whole
+       decision lets an iterate of the decision latches' input nodes run to
+       kilovolts, where a kit cell's gate current overflows to NaN
+       (doc/notes/timestep-stops.md). The whole-circuit deck holds its steps
+       below about 70 ps while CONV_EN is high, with reltol 1e-4 and default
+       chgtol.
+     - Conversion and weight at tt, slow and fast in the whole sign-off run.
    * - 28
      - Sampling switch leaks at fast with its middle node at VDD
      - serious
@@ -241,18 +248,17 @@ digitise its weight.
      - moderate
      - CONV_EN only after a falling CLK edge that follows reset, and low at
        once while CLK is high.
-     - Conversion bench prints early_done (project row startup), pending
-       with the whole-circuit run; a transistor run of the logic alone with
-       RST_N released while CLK was low showed no CONV_EN before the first
-       falling edge.
+     - Conversion bench prints early_done (project row startup): 0 at tt,
+       slow and fast; a transistor run of the logic alone with RST_N released
+       while CLK was low showed no CONV_EN before the first falling edge.
    * - 30
      - TEST_SIGN changes while DONE is still high
      - moderate
      - TEST_SIGN is a register loaded as the last cycle's flag rises, so it
        changes only with a new conversion's decisions.
-     - Weight bench prints test_sign_changes (project row test_sign_hold),
-       pending with the whole-circuit run; the logic bench case is pending
-       with the logic's self-checking bench.
+     - Weight bench prints test_sign_changes (project row test_sign_hold): 0
+       at tt, slow and fast; the logic bench case is pending with the logic's
+       self-checking bench.
    * - 31
      - Tracking figure counts a fixed aperture delay
      - moderate
@@ -266,8 +272,8 @@ digitise its weight.
        drivers cut from 28 to 14 MOSFETs; the circuit went from 2,440 to
        1,878 MOSFETs.
      - cpu_s printed by the conversion and weight benches (project rows
-       conversion_cpu and weight_cpu), pending: the tt run took 1,289 CPU-s
-       to its stop at 1.84 us.
+       conversion_cpu and weight_cpu), not met: 3,358, 5,378 and 2,723 CPU-s
+       for the conversion at tt, slow and fast (doc/notes/whole-circuit-runs.md).
    * - 33
      - A stale latch passes the completion check
      - serious
@@ -284,14 +290,16 @@ digitise its weight.
      - moderate
      - As row 32. The logic needs 1,476 MOSFETs for its 21 flip-flops and 12
        latches, so the whole circuit holds 1,878 against 1,500.
-     - cpu_s at every corner, pending.
+     - cpu_s at every corner, not met (row 32).
    * - 36
      - Test-mode return races the sampling
      - moderate
      - The measured capacitor returns to VCM with CONV_EN, two kit delay
        cells after the LSB-side reset has opened, and the first comparison
        waits for the loop's settling delay.
-     - Transistor test-mode run of C8 pairs pending (weight_large_input).
+     - Transistor test-mode run of C8 pairs at mid-scale at fast: 8.394 LSB
+       against 8.540 LSB by charge balance, seven of eight halves equal and
+       one a single LSB-level decision apart (doc/notes/large-input-weights.md).
    * - 37
      - Code 12 missing from the port table
      - moderate

@@ -2,6 +2,7 @@
 # weight_bench.py - MSB weight on transistors against the model procedure
 # ==============================================================================
 
+import argparse
 import os
 import re
 import subprocess
@@ -39,20 +40,39 @@ def convert(residue, weights, skip=()):
     return np.array(bits)
 
 
-def measured_msb(pairs, weights=sar.NOMINAL_WEIGHTS):
-    """Half the mean pair difference, reconstructed with C1 taken out. pairs: [(bits+, bits-)]."""
+def skipped(code):
+    """Capacitors left at VCM through a test-mode conversion: only C1, under code 12."""
+    return (0,) if code == SKIP_C1 else ()
+
+
+def measured_cap(code):
+    return 0 if code == SKIP_C1 else code - 1
+
+
+def pair_differences(pairs, code=SKIP_C1, weights=sar.NOMINAL_WEIGHTS):
+    """Half of each pair difference, reconstructed without the capacitors held at VCM."""
     reduced = np.array(weights, float)
-    reduced[0] = 0.0
+    reduced[list(skipped(code))] = 0.0
     if not pairs:
         raise ValueError("no complete pair")
-    return float(np.mean([(sar.reconstruct(plus, reduced) - sar.reconstruct(minus, reduced)) / 2 for plus, minus in pairs]))
+    return np.array([(sar.reconstruct(plus, reduced) - sar.reconstruct(minus, reduced)) / 2 for plus, minus in pairs])
+
+
+def measured_msb(pairs, weights=sar.NOMINAL_WEIGHTS):
+    """Half the mean pair difference, reconstructed with C1 taken out. pairs: [(bits+, bits-)]."""
+    return float(np.mean(pair_differences(pairs, SKIP_C1, weights)))
+
+
+def model_pairs(true_weights, inputs=PAIR_INPUTS_LSB, code=SKIP_C1):
+    """Ideal conversions of each pair: the measured capacitor moves the residue by its own weight."""
+    weight = true_weights[measured_cap(code)]
+    return [(convert(x + weight, true_weights, skip=skipped(code)), convert(x - weight, true_weights, skip=skipped(code)))
+            for x in inputs]
 
 
 def model_msb(true_weights, inputs=PAIR_INPUTS_LSB):
     """The four-pair C1 procedure run on weights taken from the CDAC simulation."""
-    pairs = [(convert(x + true_weights[0], true_weights, skip=(0,)), convert(x - true_weights[0], true_weights, skip=(0,)))
-             for x in inputs]
-    return measured_msb(pairs)
+    return measured_msb(model_pairs(true_weights, inputs))
 
 
 def transistor_pairs(records):
@@ -111,6 +131,82 @@ def cdac_deck(header, netlist, step):
     return "\n".join(lines) + "\n"
 
 
+def array_elements(netlist):
+    """Unit instances and fixed capacitors of the cdac_array subcircuit: [(name, node, node, farads or None)]."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "cdac_array"]:
+            inside, ports = True, words[2:]
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            break
+        if inside and words:
+            lines.append(words)
+    if not inside:
+        raise SystemExit("weight_bench: the netlist holds no cdac_array")
+    elements = []
+    for words in lines:
+        kind = words[0][0].upper()
+        if kind == "X" and "cap_cmim" in words:
+            elements.append((words[0].lower(), words[1], words[2], None))
+        elif kind == "C":
+            elements.append((words[0].lower(), words[1], words[2], spice_number(words[3])))
+    return ports, elements
+
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text.lower())
+    if not match:
+        raise SystemExit(f"weight_bench: cannot read the value {text}")
+    return float(match[1]) * scales.get(match[2], 1.0)
+
+
+def network_weights(ports, elements, units, step):
+    """Weights in LSB of the array's own capacitors by charge balance, as the AC run of cdac_deck measures them."""
+    driven = {port for port in ports if port not in ("TOPP", "TOPN", "LSBP", "LSBN")} | {"0", "untied_substrate"}
+    nodes = sorted({node for _, a, b, _ in elements for node in (a, b)} - driven)
+    index = {node: k for k, node in enumerate(nodes)}
+
+    def solve(sources):
+        matrix = np.zeros((len(nodes), len(nodes)))
+        rhs = np.zeros(len(nodes))
+        for name, a, b, value in elements:
+            value = units[name] if value is None else value
+            for here, there in ((a, b), (b, a)):
+                if here in index:
+                    matrix[index[here], index[here]] += value
+                    if there in index:
+                        matrix[index[here], index[there]] -= value
+                    else:
+                        rhs[index[here]] += value * sources.get(there, 0.0)
+        return dict(zip(nodes, np.linalg.solve(matrix, rhs)))
+
+    weights = []
+    for k in range(1, 12):
+        fall = solve({f"BP{k}": step / 2})
+        rise = solve({f"BN{k}": step / 2})
+        weights.append(((fall["TOPP"] - fall["TOPN"]) + (rise["TOPN"] - rise["TOPP"])) / sar.LSB)
+    return np.array(weights)
+
+
+def unit_capacitances(log_text):
+    """Capacitance of every cap_cmim unit of the array, from the run's 'show c' table."""
+    units, names = {}, []
+    for line in log_text.split("\n"):
+        words = line.split()
+        if words[:1] == ["device"]:
+            names = words[1:]
+        elif words[:1] == ["capacitance"] and names:
+            for name, value in zip(names, words[1:]):
+                match = re.fullmatch(r"c\.xdut\.xarray\.(x[^.]+)\.c1", name)
+                if match:
+                    units[match[1]] = float(value)
+            names = []
+    return units
+
+
 def run(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -124,6 +220,15 @@ def run(deck_text, name, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, default=SKIP_C1, help="TEST_CAP code, 1 to 12")
+    parser.add_argument("--held", type=float, default=0.0, help="differential input the pairs are held about, in V")
+    options = parser.parse_args()
+    if not 1 <= options.code <= SKIP_C1:
+        raise SystemExit(f"weight_bench: TEST_CAP code {options.code} is not 1 to 12")
+    held_lsb = options.held / sar.LSB
+    pair_inputs = [held_lsb + x for x in PAIR_INPUTS_LSB]
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
@@ -141,24 +246,47 @@ def main():
     for k, weight in enumerate(weights, start=1):
         print(f"cdac_w{k} = {weight:.4f}")
 
-    # test mode on transistors, C1 measured and left at VCM
-    inputs = [PAIR_INPUTS_LSB[0]] + [x for x in PAIR_INPUTS_LSB for _ in range(2)]
+    # test mode on transistors
+    inputs = [pair_inputs[0]] + [x for x in pair_inputs for _ in range(2)]
     settings = [f".param vd{index}={x * sar.LSB:.9g}" for index, x in enumerate(inputs)]
-    settings += [".param test_en=1"] + [f".param tcap{bit}={(SKIP_C1 >> bit) & 1}" for bit in range(4)]
+    settings += [".param test_en=1"] + [f".param tcap{bit}={(options.code >> bit) & 1}" for bit in range(4)]
     # The conversion deck holds default parameters, so the corner's come again after it.
-    deck = "\n".join(["* weight test mode", f".include {header}", f".include {netlist}", body_of(CONVERSION_DECK), *corner, *settings, ".end"])
-    run(deck, "weight_tran", folder)
+    # The run lists its own capacitors: a separate CDAC run would draw another mismatch sample.
+    body = body_of(CONVERSION_DECK).replace(".endc", "show c : capacitance\n.endc")
+    deck = "\n".join(["* weight test mode", f".include {header}", f".include {netlist}", body, *corner, *settings, ".end"])
+    log = run(deck, "weight_tran", folder)
+    ports, elements = array_elements(netlist)
+    units = unit_capacitances(log)
+    missing = [name for name, _, _, value in elements if value is None and name not in units]
+    if missing:
+        raise SystemExit(f"weight_bench: the run listed no capacitance for {len(missing)} array units")
+    ac_weights, weights = weights, network_weights(ports, elements, units, step)
+    for k, weight in enumerate(weights, start=1):
+        print(f"run_w{k} = {weight:.4f}")
+    print(f"array_check_lsb = {np.max(np.abs(weights - ac_weights)):.4f}")
     wave = sar.read_wrdata(folder / "conversion.dat", conversion_post.OUTPUTS + ["v(clk)", "v(done)", "v(vsp)", "v(vsn)", "v(vdd)", "v(test_sign)"])
     records = conversion_post.conversions(wave)
     if len(records) != 1 + 2 * PAIRS:
         raise SystemExit(f"weight_bench: expected {1 + 2 * PAIRS} conversions, found {len(records)}")
 
     print(f"test_sign_changes = {conversion_post.sign_changes_while_done(wave)}")
-    transistor = measured_msb(transistor_pairs(records))
-    model = model_msb(weights)
-    print(f"msb_transistor_lsb = {transistor:.4f}")
-    print(f"msb_model_lsb = {model:.4f}")
-    print(f"msb_error_lsb = {abs(transistor - model):.4f}")
+
+    # Both sets of pairs are reconstructed on the CDAC's own weights, so a pair
+    # that leaves the reach saturates alike in both and only lost charge shows.
+    transistor = pair_differences(transistor_pairs(records), options.code, weights)
+    model = pair_differences(model_pairs(weights, pair_inputs, options.code), options.code, weights)
+    print(f"pair_error_lsb = {np.max(np.abs(transistor - model)):.4f}")
+    print(f"weight_transistor_lsb = {np.mean(transistor):.4f}")
+    print(f"weight_model_lsb = {np.mean(model):.4f}")
+    print(f"weight_error_lsb = {abs(np.mean(transistor) - np.mean(model)):.4f}")
+
+    # The specification's row: nominal weights, as a tester without the CDAC run would reconstruct
+    if options.code == SKIP_C1 and options.held == 0.0:
+        transistor_msb = measured_msb(transistor_pairs(records))
+        model_msb_value = model_msb(weights)
+        print(f"msb_transistor_lsb = {transistor_msb:.4f}")
+        print(f"msb_model_lsb = {model_msb_value:.4f}")
+        print(f"msb_error_lsb = {abs(transistor_msb - model_msb_value):.4f}")
     print(f"cpu_s = {conversion_post.cpu_seconds(folder / 'weight_tran.log'):.1f}")
 
 

@@ -2,11 +2,15 @@
 # test_weight_bench.py - four-pair MSB weight procedure
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import sar
 import weight_bench
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def weights_with(first):
@@ -58,3 +62,55 @@ def test_deck_body_drops_kit_and_cells(tmp_path):
     assert "build/" not in body and ".lib" not in body and "title" not in body
     assert f".include {tmp_path / 'top.spice'}" in body
     assert body.strip().endswith("r1 a b 1")
+
+
+@pytest.mark.parametrize("c8", [7.5, 8.0, 8.6])
+def test_c8_weight_is_recovered_with_c8_in_the_conversion(c8):
+    weights = sar.NOMINAL_WEIGHTS.copy()
+    weights[7] = c8
+    halves = weight_bench.pair_differences(weight_bench.model_pairs(weights, code=8), 8, weights)
+    assert np.mean(halves) == pytest.approx(c8, abs=0.3)
+
+
+def test_a_code_past_twelve_is_refused(monkeypatch):
+    monkeypatch.setattr("sys.argv", ["weight_bench.py", "--code", "13"])
+    with pytest.raises(SystemExit):
+        weight_bench.main()
+
+
+def ideal_array(path, weights):
+    """A cdac_array with each capacitor straight on the top nodes, sized in fF as its weight."""
+    plates = [f"BP{k}" for k in range(1, 12)] + [f"BN{k}" for k in range(1, 12)]
+    lines = [".subckt cdac_array TOPP TOPN LSBP LSBN " + " ".join(plates) + " VCM VSS"]
+    for k, weight in enumerate(weights, start=1):
+        lines.append(f"XP{k} TOPP BP{k} cap_cmim l=3.6u w=3.6u")
+        lines.append(f"XN{k} TOPN BN{k} cap_cmim l=3.6u w=3.6u")
+    lines += ["XPD TOPP VCM cap_cmim l=3.6u w=3.6u", "XND TOPN VCM cap_cmim l=3.6u w=3.6u",
+              "CPL LSBP VSS 1f", "CNL LSBN VSS 1f", "CPW TOPP VSS 0.5f", ".ends"]
+    path.write_text("\n".join(lines) + "\n")
+    units = {f"xp{k}": weight * 1e-15 for k, weight in enumerate(weights, start=1)}
+    units.update({f"xn{k}": weight * 1e-15 for k, weight in enumerate(weights, start=1)})
+    units.update({"xpd": 1e-15, "xnd": 1e-15})
+    return units
+
+
+def test_network_weights_follow_charge_balance(tmp_path):
+    weights = np.array([512.0, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1])
+    units = ideal_array(tmp_path / "array.spice", weights)
+    ports, elements = weight_bench.array_elements(tmp_path / "array.spice")
+    found = weight_bench.network_weights(ports, elements, units, 1.0)
+    total = weights.sum() + 1.0
+    # side P carries 0.5 fF more wiring than side N
+    expected = (0.5 / (total + 0.5) + 0.5 / total) * weights / sar.LSB
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_show_table_gives_each_array_unit():
+    text = (CASES / "show_capacitance.txt").read_text()
+    assert weight_bench.unit_capacitances(text) == {"x1": 1.9994e-14, "x2": 2.00117e-14}
+
+
+def test_a_netlist_without_the_array_fails(tmp_path):
+    (tmp_path / "other.spice").write_text(".subckt other A B\nC1 A B 1f\n.ends\n")
+    with pytest.raises(SystemExit):
+        weight_bench.array_elements(tmp_path / "other.spice")

@@ -23,33 +23,40 @@ weights is done outside the macro.
 
 ## Results
 
-The table below gives the specification's rows and the project's own rows. Every figure is from
-the schematic (transistors with junction areas and estimated wire loads), from `signoff sim
-signoff/ortolan.toml BENCH --corner tt,slow,fast` runs of 2026-12-23 on the committed design; no
-block is drawn yet and the model is not built. signoff/pending gives the reason for every row that
-is not met.
+The table below gives the specification's rows and the project's own rows. The figures are
+from the transistor schematics of every block with the CDAC array drawn and extracted
+(layout/cdac_array.tcl), from `signoff sim` runs of 2026-12-23 on the committed design:
+`build/whole_circuit.toml conversion weight --corner tt,slow,fast` (what `make whole-circuit`
+runs) for the whole-circuit rows, `signoff/ortolan.toml BENCH --corner tt,slow,fast` for the
+block rows and `signoff run signoff/cdac_array.toml` for the array alone. The model is not built
+yet. signoff/pending gives the reason for every row that is not met.
 
 | Row | Limit | Figure (tt, slow, fast) | Status |
 |---|---|---|---|
-| conversion_tt, conversion, power | 2 LSB, 4 LSB, 15 uW | none | not measured: the whole-circuit runs stop on 'timestep too small' (a NaN in ngspice's Newton solution), at tt in the second conversion |
-| weight, C1 against the model procedure | 0.5 LSB | none | not measured: the test-mode run stops the same way |
-| settling at slow | 0.5 LSB | 0.0085 LSB | met |
-| droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.282 LSB | met |
-| tracking, 50 kHz full-scale sine | 0.5 LSB | 0.031, 0.079, 0.096 LSB | met |
+| conversion_tt, conversion (code error after best fit, eight held inputs) | 2 LSB, 4 LSB | 1.169, 1.307, 1.151 LSB | met |
+| power at 100 kS/s | 15 uW | 1.866 uW at tt (VDD 1.795, VREFP 0.065, VCM 0.006) | met |
+| weight, C1 against the model procedure | 0.5 LSB | 0.000, 0.125, 0.000 LSB | met |
+| shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.076, 0.070, 0.083 LSB | met |
+| settling at slow | 0.5 LSB | 0.0080 LSB | met |
+| droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.263 LSB | met |
+| tracking, 50 kHz full-scale sine | 0.5 LSB | 0.032, 0.078, 0.080 LSB | met |
 | comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
+| conversion_time, CONV_EN to DONE (project) | 700 ns | 193, 414, 114 ns | met |
+| startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
+| test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
+| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 3,358 and 3,395, 5,378 and 5,443, 2,723 and 2,579 s | not met |
 | decision_lag, BITCLK after DECP settles (project) | at least 0.3 ns | 0.68, 0.89, 0.58 ns | met |
 | decision_hold, DECP after the register clock (project) | at least 0.3 ns | 0.82, 1.70, 0.57 ns | met |
 | reference_short, VREFP current with UP and DN high (project) | 10 nA | 0.00013, 0.000015, 0.0035 nA | met |
 | bootstrap_stress, largest terminal-pair voltage (project) | 1.1 VDD | 1.072, 1.060, 1.054 VDD | met |
-| aperture_delay, fitted sampling delay (project) | 3 ns | 0.84, 2.08, 0.86 ns | met |
-| conversion_time, conversion_cpu, weight_cpu, startup, test_sign_hold (project) | 700 ns, 1,500 s, 1,500 s, 0, 0 | none | not measured with the whole-circuit runs |
+| aperture_delay, fitted sampling delay (project) | 3 ns | 0.90, 2.15, 0.90 ns | met |
 | calibrated DNL, INL, SNDR (model) | 0.7 LSB, 1.0 LSB, 57 dB | none | model not built |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, 0 ns slack | none | not built |
 
 ## Set-up and use
 
-The project needs the tools of this machine kind: ngspice, xschem, Yosys, Icarus Verilog, the IHP
-SG13G2 kit under PDK_ROOT, Python 3 with numpy, and `signoff`, the project's sign-off command.
+The project needs the tools of this machine kind: ngspice, xschem, Yosys, Icarus Verilog, Magic,
+Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, and `signoff`, the project's sign-off command.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failing item is on the pending list.
 
@@ -62,11 +69,11 @@ This one passes the tests of the measurement scripts:
 
     make test
 
-`.ci/run` builds everything, runs the tests and runs `signoff run signoff/ortolan.toml` whole.
-The whole-circuit conversion and weight runs need more CPU time than CI gives their benches, so
-in CI they end on their time-out and stay on the pending list. `make whole-circuit` runs both
-benches at tt, slow and fast with eight times the time-out, and `make conversion` runs the
-conversion at tt the same way.
+`.ci/run` builds everything, runs the tests and runs `signoff run` whole on every configuration
+in signoff/. The whole-circuit conversion and weight runs take 43 to 91 CPU-minutes each, so CI
+takes well over an hour on 8 cores. `make whole-circuit` runs both benches at tt, slow and fast
+with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
+`make large-input`, `make mismatch` and `make crossings` run the cases that stay outside CI.
 
 ## Layout of the repository
 
@@ -74,6 +81,7 @@ conversion at tt the same way.
 |---|---|
 | xschem/ | one schematic per analog block, the project symbols and xschemrc |
 | spice/ | the hand-written top level, ortolan_sar.spice |
+| layout/ | the Magic script that draws the CDAC array |
 | rtl/, flow/ | conversion control in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks, one per row |
 | scripts/, tests/ | reconstruction, fits and bench post-processing, with their tests |

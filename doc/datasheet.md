@@ -74,23 +74,31 @@ take opposite first decisions returns the nominal 192 LSB whatever C1 weighs.
 The halves run + - - + over two pairs, so the slope of a slow input cancels between pairs.
 TEST_EN and TEST_CAP are taken only at the rising CLK edge that starts a pair, and a change
 restarts the sequence at the positive half. Pairs whose input plus or minus the weight leaves the
-reach are excluded by the estimator.
+reach are excluded by the estimator. The input must be held near mid-scale while a capacitor is
+measured. At a held input of +0.93 V a C1 pair on transistors read 4.2 LSB away from charge balance at
+the fast corner, because one decision of a half close to the edge of the reach went the other way
+(weight_c1_plus, benches/large_input.toml, schematic blocks with the extracted array).
 
 ## 4. Characteristics
 
-The figures below are from the schematic (transistors with junction areas and estimated wire
-loads), from `signoff sim signoff/ortolan.toml BENCH --corner tt,slow,fast` runs of 2026-12-23.
-Rows still open are listed in signoff/pending with their reasons.
+The figures below are from the transistor schematics of every block with the CDAC array drawn and
+extracted, from `signoff sim` runs of 2026-12-23 (the whole-circuit rows through
+build/whole_circuit.toml, the block rows through signoff/ortolan.toml) and from `signoff run
+signoff/cdac_array.toml` for the array alone. Rows still open are listed in signoff/pending with
+their reasons.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
-| Code error after best fit | 2 LSB (tt), 4 LSB | all | not measured, the runs stop in ngspice | conversion |
-| Power at 100 kS/s | 15 uW | tt | not measured | conversion |
-| C1 weight, transistors against model procedure | 0.5 LSB | all | not measured | weight |
-| MSB settling within the loop delay | 0.5 LSB | slow | 0.0085 LSB | settling |
-| Top-plate droop from the sampling edge through a conversion | 0.5 LSB | fast | 0.282 LSB | droop |
-| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.031, 0.079, 0.096 LSB | tracking |
-| Fitted aperture delay | 3 ns | tt, slow, fast | 0.84, 2.08, 0.86 ns | tracking |
+| Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 1.169, 1.307, 1.151 LSB | conversion |
+| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 193, 414, 114 ns | conversion |
+| Power at 100 kS/s | 15 uW | tt | 1.866 uW (VDD 1.795, VREFP 0.065, VCM 0.006) | conversion |
+| Power at 100 kS/s | none | slow, fast | 1.398 uW, 3.761 uW | conversion |
+| C1 weight, transistors against model procedure | 0.5 LSB | tt, slow, fast | 190.875 against 190.875, 191.375 against 191.250, 190.750 against 190.750 LSB | weight |
+| LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.076, 0.070, 0.083 LSB | cdac_weights |
+| MSB settling within the loop delay | 0.5 LSB | slow | 0.0080 LSB | settling |
+| Top-plate droop from the sampling edge through a conversion | 0.5 LSB | fast | 0.263 LSB | droop |
+| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.032, 0.078, 0.080 LSB | tracking |
+| Fitted aperture delay | 3 ns | tt, slow, fast | 0.90, 2.15, 0.90 ns | tracking |
 | Largest bootstrap terminal-pair voltage | 1.1 VDD | tt, slow, fast | 1.072, 1.060, 1.054 VDD | tracking |
 | Comparator noise, estimate from .noise | 300 uV | tt, slow, fast | 213, 162, 277 uV | comparator_noise |
 | BITCLK after DECP settles | at least 0.3 ns | tt, slow, fast | 0.68, 0.89, 0.58 ns | comparator_loop |
@@ -98,14 +106,20 @@ Rows still open are listed in signoff/pending with their reasons.
 | VREFP current, UP and DN both high | 10 nA | tt, slow, fast | 0.00013, 0.000015, 0.0035 nA | switch |
 
 The comparator and the loop draw about 437 fJ and 327 fJ a cycle at tt (comparator_loop bench),
-about 0.9 uW together at 100 kS/s.
+about 0.9 uW together at 100 kS/s. The C1 weight on the extracted array is 185.9 LSB at tt
+(cdac_weights), against the nominal 192 LSB, because the array's wiring adds to C_T (its top-plate
+parasitic alone is 2.4% of C_T at tt). The weight row reconstructs with nominal weights, as a tester
+would before calibration, and reads 190.9 LSB on transistors and in the model procedure alike.
+
+The array measures 131.9 um by 53.6 um (7,070 um2). Its top-plate parasitic is 2.20 to 2.65% of
+C_T and its LSB-node parasitic 0.83 to 1.01% of 16 Cu over the three corners (doc/notes/cdac-layout.md).
 
 ## 5. Blocks
 
 | Cell | Contents |
 |---|---|
 | sar_bootstrap | bootstrapped NMOS switch, an input-side device and a stacked plate-side pair with the middle node held at VCM in hold; sequenced turn-on and turn-off; 16 um square boot capacitor; 21 MOSFETs |
-| cdac_array | both sides of the CDAC, every unit its own cap_cmim, drawn with instance arrays |
+| cdac_array | both sides of the CDAC, every unit its own cap_cmim, drawn in layout/cdac_array.tcl (131.9 um by 53.6 um, common-centroid by capacitor, ring of 48 dummies) and simulated from its extraction |
 | cdac_switch | bottom-plate driver to VREFP, VCM and VREFN with interlocked gates, VCM with UP and DN both high, 14 MOSFETs, 22 instances |
 | cdac_reset | VCM switches of the two LSB-side nodes |
 | comparator | PMOS-input StrongARM latch with return-to-zero decision gates, 32 MOSFETs |

@@ -111,19 +111,64 @@ compiled PSP and r3_cmc models, evaluated on the wild iterate of a large step
 through a switching event; the circuits with and without the resistor stop
 alike.
 
+## The device that returns NaN
+
+A copy of the kit's PSP 103 source, compiled with OpenVAF outside the project
+with one added print, reports every evaluation whose currents or charges are
+not finite and every evaluation that sees a node outside -0.5 to 2.6 V. Runs
+of the committed tt deck with it stop at exactly the same time point as with
+the kit's own compiled model (1.84451 us), so the copy behaves alike.
+
+The first non-finite value is always a gate current (the sum of Igc, Igb and
+the overlap currents) of a kit cell's MOSFET, at terminal voltages of several
+kilovolts. Those voltages come from a Newton iterate that has run away. PSP
+103 as compiled for this kit has no voltage limiting, so nothing bounds the
+change of a node from one iterate to the next, and a node of a few fF with a
+large current into it moves tens of volts in one iteration. The gate-current
+exponentials then overflow, and once the solution holds NaN every later
+attempt at that time point starts from it.
+
+The runaways of the tt runs came at 708, 720, 820, 853, 1731, 1746, 1794,
+1828 and 1845 ns, all inside conversions. The nodes that leave the rails first
+are the input inverters of the twelve decision latches
+(node Db of sg13g2_dllrq_1, and the stack nodes behind it, all driven by
+DECP), DECN and the ready NOR in the loop, and once a plate driver's gate
+nodes. At the fatal stop the last accepted point is 1.84451 us and the step
+tried from it is 0.61 ns. The loop had been waiting on its delay, so the
+truncation test allowed a long step, and CLKC rose, the comparator regenerated
+and DECP rose inside that one step. The Db nodes of all twelve latches went
+to -1.78 V in the first iterate and to 1e80 V a few iterates later.
+
+Most of these runaways are survived, because the step is cut and the next
+attempt converges. The fatal ones are those that reach the overflow.
+
 ## Fix
 
-Not settled. Every change that passed one stop (a tighter chgtol, smaller
-steps through the switching event, plain capacitors) moved the NaN to another
-event in a later or whole run. The whole-circuit deck keeps chgtol 1e-15 and a
-1 ns largest step, both tighter than before, because together they carried
-every corner through the supply ramp and the start-up conversion, but the tt
-runs still stopped in the next conversion, and the pair costs about twice the
-time points. The new settling delay (a
-kit resistor charging a cap_cmim into a NAND) has no starved device, but the
-stops of the repaired circuit come at comparator regenerations, at the delay
-node's crossing of the NAND threshold and at a CLK edge alike, so no block
-change alone is expected to remove them. The next step is to find the device
-that returns NaN, by evaluating each compiled model at the last accepted
-solution and at the first failed iterate, and to keep its iterate in range
-(its junction and gate voltages). Tolerances stay at reltol 1e-4.
+The circuit cannot remove this. Every event of a bit cycle (CLKC, the
+regeneration, DECP into twelve latches, BITCLK into twelve registers) is a
+fast edge on small nodes, and the kit gives the cells' internal nodes no
+capacitance beyond their junctions. What the runs need is that no step holds a
+whole decision. The conversion deck therefore holds its steps short while
+CONV_EN is high: a 1 pF capacitor outside the macro follows
+v(CONV_EN) sin(2 pi 0.8 GHz t), and the truncation test on its charge keeps the
+step below about 70 ps through every conversion and leaves the idle time
+alone. It senses CONV_EN and loads nothing in the macro.
+
+The deck's chgtol of 1e-15 goes back to the default, since the step limit does
+its work. The largest step stays at the deck's 1 ns. A largest step of 10 ns
+stopped every run at the first CLK edge after the start-up conversion
+(1.5 us), so it is not used.
+
+Runs of the tt deck to 2.0 us, each from t = 0, schematic array:
+
+| Deck | End | CPU-s | Accepted points | Rejected |
+|---|---|---|---|---|
+| chgtol 1e-15, largest step 1 ns (before) | stop at 1.84451 us | 701 | 11,080 | not counted |
+| the same, to 1.8 us | 1.8 us | 607 | 10,278 | 4,173 |
+| step limit, chgtol 1e-15 | 2.0 us | 1,058 | 20,120 | 8,490 |
+| step limit, chgtol 1e-15, largest step 10 ns | 2.0 us | 1,034 | 18,963 | 8,429 |
+| step limit, default chgtol (committed) | 2.0 us | 779 | 14,249 | 5,543 |
+| step limit, default chgtol, largest step 10 ns | stop at 1.5 us | 465 | 7,483 | 3,185 |
+
+Tolerances stay at the configuration's reltol 1e-4, with ngspice's defaults
+for the rest.

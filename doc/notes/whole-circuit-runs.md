@@ -46,3 +46,32 @@ device evaluation of the 1,878 MOSFETs (1,476 of them in the logic). The deck
 now keeps chgtol 1e-15 and a 1 ns largest step, and the tt run then took
 1,289 CPU-s to its stop at 1.84 us, so nine conversions would take several
 times the 1,500 s budget.
+
+## With the step limit
+
+The conversion deck now holds the step below about 70 ps while CONV_EN is high
+and keeps ngspice's default chgtol (timestep-stops.md). With it every
+whole-circuit run of `make whole-circuit` of 2026-12-23 completed, on the
+schematic blocks with the extracted CDAC array.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| conversion, CPU-s | 3,358 | 5,378 | 2,723 |
+| weight, CPU-s | 3,395 | 5,443 | 2,579 |
+| conversion, accepted time points | 58,598 | 96,643 | 44,631 |
+
+The conversions hold most of the points: at tt the start-up conversion alone
+took about 5,300 points over 190 ns, steps of 20 to 70 ps, against 500 points
+for 500 ns of idle time at the deck's 1 ns largest step. A time point costs
+about 55 ms, 3.1 Newton iterations and 28% rejected points included, and 85%
+of it is the evaluation of the 1,878 MOSFETs. The 1,500 s of the CPU rows
+would need about half the MOSFETs or half the points. Attempts so far:
+
+1. Decisions stored once, bottom-plate drivers cut from 28 to 14 MOSFETs and
+   the port table's shortest clock (earlier design, 2,440 to 1,878 MOSFETs).
+   With chgtol 1e-15 and a 1 ns largest step, slow and fast took 6,344 and
+   5,940 CPU-s and tt stopped.
+2. The step limit with the default chgtol: the figures above, about half of
+   attempt 1.
+3. A 10 ns largest step, so that the idle steps grow: it stopped at the first
+   CLK edge after the start-up conversion (1.5 us), so it is not used.
