@@ -4,12 +4,11 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from weight_bench import body_of  # noqa: E402
+from weight_bench import body_of, run  # noqa: E402
 
 DECK       = Path(__file__).resolve().parent.parent / "benches" / "cdac_weights.sp"
 SIDES      = ("p", "n")
@@ -18,7 +17,6 @@ FIRST_STEP = 6
 FINAL_LSB  = 1.0
 SHARES     = ("top_parasitic", "lsb_parasitic")
 FIGURE     = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-FAILURE    = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted")
 
 
 # ------------------------------------------------------------------------------
@@ -104,21 +102,9 @@ def deck_text(header, netlist, template=DECK):
     return "\n".join(["* cdac weights", f".include {header}", f".include {netlist}", body_of(template), *corner, ".end"]) + "\n"
 
 
-def run(text, folder, name="cdac_weights"):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if done.returncode or FAILURE.search(output):
-        raise ValueError(f"ngspice failed; see {log}")
-    return output
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    output = run(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]), folder)
+    output = run(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]), "cdac_weights", folder)
     print("\n".join(report(read_figures(output))))
 
 

@@ -273,7 +273,8 @@ def main():
 
     # Both sets of pairs are reconstructed on the CDAC's own weights, so a pair
     # that leaves the reach saturates alike in both and only lost charge shows.
-    transistor = pair_differences(transistor_pairs(records), options.code, weights)
+    pairs = transistor_pairs(records)
+    transistor = pair_differences(pairs, options.code, weights)
     model = pair_differences(model_pairs(weights, pair_inputs, options.code), options.code, weights)
     print(f"pair_error_lsb = {np.max(np.abs(transistor - model)):.4f}")
     print(f"weight_transistor_lsb = {np.mean(transistor):.4f}")
@@ -282,7 +283,7 @@ def main():
 
     # The specification's row: nominal weights, as a tester without the CDAC run would reconstruct
     if options.code == SKIP_C1 and options.held == 0.0:
-        transistor_msb = measured_msb(transistor_pairs(records))
+        transistor_msb = measured_msb(pairs)
         model_msb_value = model_msb(weights)
         print(f"msb_transistor_lsb = {transistor_msb:.4f}")
         print(f"msb_model_lsb = {model_msb_value:.4f}")
