@@ -82,9 +82,9 @@ rtc0  tc0s  tc0   200
 * just after CLKC rises holds a whole decision, the iterate of the latches and
 * gates behind DECP runs to kilovolts, and the model's gate currents overflow to
 * NaN (design note on the timestep stops). While CONV_EN is high this load
-* follows a 0.8 GHz sine, which holds the steps to about 70 ps; it only senses
-* CONV_EN.
-bstep step 0 v = v(xdut.conv_en) * sin(5.0265e9 * time)
+* follows a 0.2 GHz sine, which holds the steps below about 0.42 ns, short of the
+* 0.61 ns step of the fatal stop; it only senses CONV_EN.
+bstep step 0 v = v(xdut.conv_en) * sin(1.2566e9 * time)
 cstep step 0 1p
 
 * ------------------------------------------------------------------------------

@@ -103,8 +103,9 @@ digitise its weight.
      - Weight bench at tt, slow and fast. C1 pairs held at +0.93 V at fast
        read 4.2 LSB away from charge balance, one decision of a half near the
        edge of the reach gone the other way (doc/notes/large-input-weights.md,
-       schematic blocks, extracted array). The runs at -0.93 V and at ff,
-       1.08 V, 70 C are pending (weight_large_input).
+       schematic blocks, extracted array); -0.93 V at fast and both inputs
+       at ff, 1.08 V, 70 C read 4.196 to 4.342 LSB off alike. Pending
+       (weight_large_input).
    * - 11
      - Slope bias of a fixed pair order
      - moderate
@@ -233,8 +234,8 @@ digitise its weight.
        decision lets an iterate of the decision latches' input nodes run to
        kilovolts, where a kit cell's gate current overflows to NaN
        (doc/notes/timestep-stops.md). The whole-circuit deck holds its steps
-       below about 70 ps while CONV_EN is high, with reltol 1e-4 and default
-       chgtol.
+       below about 0.42 ns while CONV_EN is high, with reltol 1e-4 and
+       default chgtol.
      - Conversion and weight at tt, slow and fast in the whole sign-off run.
    * - 28
      - Sampling switch leaks at fast with its middle node at VDD
@@ -272,8 +273,9 @@ digitise its weight.
        drivers cut from 28 to 14 MOSFETs; the circuit went from 2,440 to
        1,878 MOSFETs.
      - cpu_s printed by the conversion and weight benches (project rows
-       conversion_cpu and weight_cpu), not met: 3,358, 5,378 and 2,723 CPU-s
-       for the conversion at tt, slow and fast (doc/notes/whole-circuit-runs.md).
+       conversion_cpu and weight_cpu), not met: 2,084, 2,451 and 1,888 CPU-s
+       for the conversion at tt, slow and fast with the 0.2 GHz step limit
+       (doc/notes/whole-circuit-runs.md).
    * - 33
      - A stale latch passes the completion check
      - serious

@@ -75,6 +75,30 @@ def model_msb(true_weights, inputs=PAIR_INPUTS_LSB):
     return measured_msb(model_pairs(true_weights, inputs))
 
 
+def input_offset(pairs, true_weights, inputs=PAIR_INPUTS_LSB, code=SKIP_C1, reach=4.0, step=1 / 32):
+    """Offsets in LSB, added to every held input, at which the model procedure gives the
+    transistor halves bit for bit: (halves matched, lowest offset, highest offset) of the
+    best run of offsets on a grid of step LSB over plus and minus reach."""
+    if not pairs:
+        raise ValueError("no complete pair")
+    offsets = np.arange(-reach, reach + step / 2, step)
+    matched = []
+    for offset in offsets:
+        model = model_pairs(true_weights, [x + offset for x in inputs], code)
+        matched.append(sum(int(np.array_equal(got, want)) for pair, ideal in zip(pairs, model)
+                           for got, want in zip(pair, ideal)))
+    best = max(matched)
+    at = [index for index, count in enumerate(matched) if count == best]
+    # the longest unbroken run of best offsets
+    runs, start = [], at[0]
+    for before, index in zip(at, at[1:] + [None]):
+        if index != before + 1:
+            runs.append((start, before))
+            start = index
+    low, high = max(runs, key=lambda run: run[1] - run[0])
+    return best, float(offsets[low]), float(offsets[high])
+
+
 def transistor_pairs(records):
     """(bits+, bits-) of each complete test-mode pair, whichever half came first."""
     pairs = []
@@ -280,6 +304,12 @@ def main():
     print(f"weight_transistor_lsb = {np.mean(transistor):.4f}")
     print(f"weight_model_lsb = {np.mean(model):.4f}")
     print(f"weight_error_lsb = {abs(np.mean(transistor) - np.mean(model)):.4f}")
+
+    # An input-referred offset (the comparator's, mainly) that the model procedure leaves out
+    matched, low, high = input_offset(pairs, weights, pair_inputs, options.code)
+    print(f"offset_halves_matched = {matched}")
+    print(f"input_offset_lsb = {(low + high) / 2:.4f}")
+    print(f"input_offset_span_lsb = {high - low:.4f}")
 
     # The specification's row: nominal weights, as a tester without the CDAC run would reconstruct
     if options.code == SKIP_C1 and options.held == 0.0:

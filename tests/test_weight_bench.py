@@ -72,6 +72,23 @@ def test_c8_weight_is_recovered_with_c8_in_the_conversion(c8):
     assert np.mean(halves) == pytest.approx(c8, abs=0.3)
 
 
+@pytest.mark.parametrize("offset", [-1.7, 0.75])
+def test_an_input_offset_is_found(offset):
+    weights = weights_with(188.3)
+    weights[3] = 47.2
+    pairs = weight_bench.model_pairs(weights, [x + offset for x in weight_bench.PAIR_INPUTS_LSB])
+    matched, low, high = weight_bench.input_offset(pairs, weights)
+    assert matched == 2 * len(pairs)
+    assert low <= offset <= high and high - low < 0.5
+    # the procedure without the offset misses some halves
+    assert weight_bench.input_offset(pairs, weights, reach=0.0)[0] < matched
+
+
+def test_an_offset_without_pairs_fails():
+    with pytest.raises(ValueError):
+        weight_bench.input_offset([], sar.NOMINAL_WEIGHTS)
+
+
 def test_a_code_past_twelve_is_refused(monkeypatch):
     monkeypatch.setattr("sys.argv", ["weight_bench.py", "--code", "13"])
     with pytest.raises(SystemExit):

@@ -36,6 +36,7 @@ yet. signoff/pending gives the reason for every row that is not met.
 | conversion_tt, conversion (code error after best fit, eight held inputs) | 2 LSB, 4 LSB | 1.169, 1.307, 1.151 LSB | met |
 | power at 100 kS/s | 15 uW | 1.866 uW at tt (VDD 1.795, VREFP 0.065, VCM 0.006) | met |
 | weight, C1 against the model procedure | 0.5 LSB | 0.000, 0.125, 0.000 LSB | met |
+| weight on four mismatch samples at tt (benches/mismatch.toml, outside CI) | 0.5 LSB | 0.875, 0.375, 0.250, 0.625 LSB | not met: the model procedure has no offset (doc/notes/weight-mismatch.md) |
 | shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.076, 0.070, 0.083 LSB | met |
 | settling at slow | 0.5 LSB | 0.0080 LSB | met |
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.263 LSB | met |
@@ -44,7 +45,7 @@ yet. signoff/pending gives the reason for every row that is not met.
 | conversion_time, CONV_EN to DONE (project) | 700 ns | 193, 414, 114 ns | met |
 | startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
 | test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
-| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 3,358 and 3,395, 5,378 and 5,443, 2,723 and 2,579 s | not met |
+| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,084 and 2,039, 2,451 and 2,409, 1,888 and 1,870 s (hand runs of the sign-off decks with the 0.2 GHz step limit, doc/notes/timestep-stops.md) | not met |
 | decision_lag, BITCLK after DECP settles (project) | at least 0.3 ns | 0.68, 0.89, 0.58 ns | met |
 | decision_hold, DECP after the register clock (project) | at least 0.3 ns | 0.82, 1.70, 0.57 ns | met |
 | reference_short, VREFP current with UP and DN high (project) | 10 nA | 0.00013, 0.000015, 0.0035 nA | met |
@@ -70,8 +71,8 @@ This one passes the tests of the measurement scripts:
     make test
 
 `.ci/run` builds everything, runs the tests and runs `signoff run` whole on every configuration
-in signoff/. The whole-circuit conversion and weight runs take 43 to 91 CPU-minutes each, so CI
-takes well over an hour on 8 cores. `make whole-circuit` runs both benches at tt, slow and fast
+in signoff/. The whole-circuit conversion and weight runs take 31 to 41 CPU-minutes each, so CI
+takes most of an hour on 8 cores. `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
 `make large-input`, `make mismatch` and `make crossings` run the cases that stay outside CI.
 

@@ -75,9 +75,10 @@ The halves run + - - + over two pairs, so the slope of a slow input cancels betw
 TEST_EN and TEST_CAP are taken only at the rising CLK edge that starts a pair, and a change
 restarts the sequence at the positive half. Pairs whose input plus or minus the weight leaves the
 reach are excluded by the estimator. The input must be held near mid-scale while a capacitor is
-measured. At a held input of +0.93 V a C1 pair on transistors read 4.2 LSB away from charge balance at
-the fast corner, because one decision of a half close to the edge of the reach went the other way
-(weight_c1_plus, benches/large_input.toml, schematic blocks with the extracted array).
+measured. At held inputs of +0.93 V and -0.93 V, C1 pairs on transistors read 4.2 to 4.3 LSB away
+from charge balance at the fast corner and at ff, 1.08 V, 70 C, because one decision of the half
+close to the edge of the reach went the other way (benches/large_input.toml, schematic blocks with
+the extracted array, doc/notes/large-input-weights.md).
 
 ## 4. Characteristics
 
@@ -110,6 +111,14 @@ about 0.9 uW together at 100 kS/s. The C1 weight on the extracted array is 185.9
 (cdac_weights), against the nominal 192 LSB, because the array's wiring adds to C_T (its top-plate
 parasitic alone is 2.4% of C_T at tt). The weight row reconstructs with nominal weights, as a tester
 would before calibration, and reads 190.9 LSB on transistors and in the model procedure alike.
+
+On four mismatch samples at tt (benches/mismatch.toml, schematic blocks with the extracted array)
+the C1 weight on transistors was 191.625, 191.750, 191.750 and 191.500 LSB against 190.750, 191.375,
+191.500 and 190.875 LSB from the model procedure: 0.875, 0.375, 0.250 and 0.625 LSB apart, two of them
+over the row's 0.5 LSB. On each sample's own weights they agree within 0.181 LSB. With an input
+offset of 0.3 to 2.3 LSB for each sample added, which the procedure leaves out, the procedure gives
+every half bit for bit as the transistors do (doc/notes/weight-mismatch.md). The model that carries each sample's comparator offset is still to come,
+so the row on samples is open.
 
 The array measures 131.9 um by 53.6 um (7,070 um2). Its top-plate parasitic is 2.20 to 2.65% of
 C_T and its LSB-node parasitic 0.83 to 1.01% of 16 Cu over the three corners (doc/notes/cdac-layout.md).

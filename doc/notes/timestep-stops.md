@@ -150,9 +150,10 @@ fast edge on small nodes, and the kit gives the cells' internal nodes no
 capacitance beyond their junctions. What the runs need is that no step holds a
 whole decision. The conversion deck therefore holds its steps short while
 CONV_EN is high: a 1 pF capacitor outside the macro follows
-v(CONV_EN) sin(2 pi 0.8 GHz t), and the truncation test on its charge keeps the
-step below about 70 ps through every conversion and leaves the idle time
-alone. It senses CONV_EN and loads nothing in the macro.
+v(CONV_EN) sin(2 pi f t), and the truncation test on its charge keeps the
+step short through every conversion and leaves the idle time alone. It senses
+CONV_EN and loads nothing in the macro. The deck first held f = 0.8 GHz and
+now holds 0.2 GHz (below).
 
 The deck's chgtol of 1e-15 goes back to the default, since the step limit does
 its work. The largest step stays at the deck's 1 ns. A largest step of 10 ns
@@ -172,3 +173,39 @@ Runs of the tt deck to 2.0 us, each from t = 0, schematic array:
 
 Tolerances stay at the configuration's reltol 1e-4, with ngspice's defaults
 for the rest.
+
+## A lower step-limit frequency
+
+The 0.8 GHz sine held the steps through the conversions to at most 107 ps
+(tt conversion deck, whole run), and those conversions held 4,727 accepted
+points each. Such short steps are not needed: the fatal step was 0.61 ns long. The
+committed tt deck was run by hand with the sine at other frequencies (each
+run from t = 0, extracted array, eight runs side by side on the eight cores,
+so the CPU-s are those of a loaded machine):
+
+| Deck | End | CPU-s | Accepted points |
+|---|---|---|---|
+| 0.8 GHz (before), alone on the machine | 2.0 us | 779 | 14,249 (schematic array) |
+| 0.4 GHz | 2.0 us | 612 | 10,102 |
+| 0.2 GHz | 2.0 us | 539 | 8,219 |
+| no step limit | stop at 1.79162 us | 420 | 5,557 |
+
+With no limit the stop returns, so the limit stays, and the whole runs were
+made with 0.2 GHz, side by side, from the decks of the sign-off run with the
+frequency alone changed:
+
+| Run | Corner | CPU-s | Accepted points | Longest step in a conversion | Against 0.8 GHz |
+|---|---|---|---|---|---|
+| conversion | tt | 2,084 | 35,887 | 0.412 ns | 3,358 CPU-s, 58,598 points |
+| conversion | slow | 2,451 | 43,982 | 0.415 ns | 5,378 CPU-s, 96,643 points |
+| conversion | fast | 1,888 | 32,573 | 0.422 ns | 2,723 CPU-s, 44,631 points |
+| weight | tt | 2,039 | 35,780 | | 3,395 CPU-s |
+| weight | slow | 2,409 | 43,903 | | 5,443 CPU-s |
+| weight | fast | 1,870 | 32,680 | | 2,579 CPU-s |
+
+A tt conversion run at 0.4 GHz took 2,415 CPU-s (42,977 points, longest step
+0.222 ns). Every run completed. conversion_post.py read the same eight codes,
+start-up code, gain, offset and code error at every corner as with 0.8 GHz; the
+conversion times moved by at most 0.6 ns and the power by at most 0.05%. The
+weight runs gave every test-mode half bit for bit as before. The deck now
+holds 0.2 GHz, and its steps through a conversion stay below about 0.42 ns.

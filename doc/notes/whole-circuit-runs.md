@@ -49,7 +49,7 @@ times the 1,500 s budget.
 
 ## With the step limit
 
-The conversion deck now holds the step below about 70 ps while CONV_EN is high
+The conversion deck first held the step below about 0.11 ns while CONV_EN was high
 and keeps ngspice's default chgtol (timestep-stops.md). With it every
 whole-circuit run of `make whole-circuit` of 2026-12-23 completed, on the
 schematic blocks with the extracted CDAC array.
@@ -61,7 +61,7 @@ schematic blocks with the extracted CDAC array.
 | conversion, accepted time points | 58,598 | 96,643 | 44,631 |
 
 The conversions hold most of the points: at tt the start-up conversion alone
-took about 5,300 points over 190 ns, steps of 20 to 70 ps, against 500 points
+took about 5,300 points over 190 ns, steps of 20 to 107 ps, against 500 points
 for 500 ns of idle time at the deck's 1 ns largest step. A time point costs
 about 55 ms, 3.1 Newton iterations and 28% rejected points included, and 85%
 of it is the evaluation of the 1,878 MOSFETs. The 1,500 s of the CPU rows
@@ -75,3 +75,24 @@ would need about half the MOSFETs or half the points. Attempts so far:
    attempt 1.
 3. A 10 ns largest step, so that the idle steps grow: it stopped at the first
    CLK edge after the start-up conversion (1.5 us), so it is not used.
+4. The step limit at a quarter of its frequency, 0.2 GHz, so that steps in a
+   conversion reach 0.42 ns, still short of the fatal 0.61 ns
+   (timestep-stops.md). Every run completed with the same codes, and the
+   CPU-s fell to 2,084, 2,451 and 1,888 for the conversion and 2,039, 2,409
+   and 1,870 for the weight run at tt, slow and fast. Those were eight runs side by side on
+   the eight cores, as in CI. The deck now holds this limit.
+
+Where the 1,500 s could still come from, with the slow conversion at 2,451 CPU-s
+(43,982 points, 56 ms a point, of them 32,801 points in the nine conversions):
+
+- The cut to 1,500 MOSFETs, still not tried, takes a fifth of the devices and so at
+  most 17% of the CPU: about 2,030 s.
+- Idle steps of 10 ns instead of 1 ns would remove at most the 8,000 or so
+  idle points, about 450 s. Attempt 3 showed that the CLK edges then need a
+  step limit of their own.
+- Both together give about 1,660 s on a loaded machine, still above the row.
+  Runs alone on the machine took 7 to 18% less CPU than the same runs in CI,
+  which would bring it near 1,500 s.
+
+The rows therefore stay pending. They are not marked out of reach until those
+two measures are tried.

@@ -1,0 +1,62 @@
+# Test-mode weight on mismatch samples
+
+## Run
+
+The weight bench ran at tt on four fixed-seed mismatch samples of the kit
+(schematic blocks, extracted CDAC array), with the command of `make mismatch`
+and four samples in place of its three:
+
+    signoff sim benches/mismatch.toml weight --corner tt --samples 4
+
+Its nominal run was stopped, since the nominal tt figure comes from the
+whole-circuit run. Each sample's model procedure takes the unit capacitances
+that its own transient run lists (`show c`), so the transistors and the
+procedure see the same draw. Runs of 2026-12-23, 4,006 to 4,114 CPU-s each, with
+the conversion deck's earlier 0.8 GHz step limit (timestep-stops.md).
+
+| Sample | Transistors | Model procedure | Error (row: 0.5 LSB) | On own weights | Worst pair |
+|---|---|---|---|---|---|
+| 1 | 191.625 LSB | 190.750 LSB | 0.875 LSB, missed | 0.181 LSB | 0.574 LSB |
+| 2 | 191.750 LSB | 191.375 LSB | 0.375 LSB | 0.011 LSB | 0.618 LSB |
+| 3 | 191.750 LSB | 191.500 LSB | 0.250 LSB | 0.104 LSB | 0.580 LSB |
+| 4 | 191.500 LSB | 190.875 LSB | 0.625 LSB, missed | 0.060 LSB | 0.455 LSB |
+
+The row's figure reconstructs both sets of pairs with nominal weights, as a
+tester would before calibration. "On own weights" reconstructs them with the
+sample's own capacitor weights.
+
+## Cause: an input offset the procedure leaves out
+
+The model procedure converts each held input with an ideal comparator. On a
+mismatch sample the comparator's input pair and the two sampling switches
+differ, so the transistors convert the held input plus an offset. With nominal
+weights the reconstruction is not linear, so an offset of a fraction of an LSB
+moves a half across a code boundary and changes the pair difference. That
+does not happen on the sample's own weights.
+
+A shift of every held input by one offset was fitted to each sample after
+the runs. This is `input_offset` of scripts/weight_bench.py, which the bench now prints
+as input_offset_lsb. It was applied to the stored waveforms of these four runs
+and not run again with the bench. With the offset, the procedure gives all
+eight halves of every sample bit for bit:
+
+| Sample | Offset that matches all eight halves | Procedure with it | Transistors |
+|---|---|---|---|
+| 1 | 0.688 to 0.781 LSB | 191.625 LSB | 191.625 LSB |
+| 2 | 0.250 to 0.375 LSB | 191.750 LSB | 191.750 LSB |
+| 3 | 1.625 to 1.781 LSB | 191.750 LSB | 191.750 LSB |
+| 4 | 2.219 to 2.281 LSB | 191.500 LSB | 191.500 LSB |
+
+These are 0.6 to 4.4 mV at the input. So shown: the whole disagreement is
+one fixed input offset per sample. No charge is lost and no decision is wrong.
+Not shown: how that offset splits between the comparator and the sampling
+switches, since no offset run of the comparator alone was made.
+
+## Fix
+
+The model that the weight row compares against has to carry the
+offset of the same sample. The real-number model, which takes the
+comparator's offset and noise at each corner and sample, is still to be built
+(signoff/pending, model), and the weight row on samples stays on the pending
+list until then (weight_mismatch). The fitted offset now printed by the bench
+gives that model a check: its offset for a sample must match the fit.
