@@ -88,15 +88,10 @@ def input_offset(pairs, true_weights, inputs=PAIR_INPUTS_LSB, code=SKIP_C1, reac
         matched.append(sum(int(np.array_equal(got, want)) for pair, ideal in zip(pairs, model)
                            for got, want in zip(pair, ideal)))
     best = max(matched)
-    at = [index for index, count in enumerate(matched) if count == best]
+    at = np.flatnonzero(np.array(matched) == best)
     # the longest unbroken run of best offsets
-    runs, start = [], at[0]
-    for before, index in zip(at, at[1:] + [None]):
-        if index != before + 1:
-            runs.append((start, before))
-            start = index
-    low, high = max(runs, key=lambda run: run[1] - run[0])
-    return best, float(offsets[low]), float(offsets[high])
+    longest = max(np.split(at, np.flatnonzero(np.diff(at) != 1) + 1), key=len)
+    return best, float(offsets[longest[0]]), float(offsets[longest[-1]])
 
 
 def transistor_pairs(records):
