@@ -25,10 +25,12 @@ weights is done outside the macro.
 
 The table below gives the specification's rows and the project's own rows. The figures are
 from the transistor schematics of every block with the CDAC array drawn and extracted
-(layout/cdac_array.tcl), from `signoff sim` runs of 2026-12-23 on the committed design:
-`build/whole_circuit.toml conversion weight --corner tt,slow,fast` (what `make whole-circuit`
-runs) for the whole-circuit rows, `signoff/ortolan.toml BENCH --corner tt,slow,fast` for the
-block rows and `signoff run signoff/cdac_array.toml` for the array alone. The model is not built
+(layout/cdac_array.tcl). The whole-circuit rows (code error, power, weight, conversion time and
+CPU) are from `.ci/run` of 2026-12-23 on a clean clone of commit 3698f1d, which holds the conversion
+deck's present step limit. The block rows are from `signoff sim signoff/ortolan.toml BENCH --corner
+tt,slow,fast` runs of 2026-12-23, and the array alone is from `signoff run
+signoff/cdac_array.toml`. The power split by supply is from a hand run of the same tt deck
+(doc/notes/timestep-stops.md). The model is not built
 yet. signoff/pending gives the reason for every row that is not met.
 
 | Row | Limit | Figure (tt, slow, fast) | Status |
@@ -42,10 +44,10 @@ yet. signoff/pending gives the reason for every row that is not met.
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.263 LSB | met |
 | tracking, 50 kHz full-scale sine | 0.5 LSB | 0.032, 0.078, 0.080 LSB | met |
 | comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
-| conversion_time, CONV_EN to DONE (project) | 700 ns | 193, 414, 114 ns | met |
+| conversion_time, CONV_EN to DONE (project) | 700 ns | 192, 414, 113 ns | met |
 | startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
 | test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
-| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,084 and 2,039, 2,451 and 2,409, 1,888 and 1,870 s (hand runs of the sign-off decks with the 0.2 GHz step limit, doc/notes/timestep-stops.md) | not met |
+| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,006 and 2,030, 2,465 and 2,452, 1,892 and 1,867 s | not met |
 | decision_lag, BITCLK after DECP settles (project) | at least 0.3 ns | 0.68, 0.89, 0.58 ns | met |
 | decision_hold, DECP after the register clock (project) | at least 0.3 ns | 0.82, 1.70, 0.57 ns | met |
 | reference_short, VREFP current with UP and DN high (project) | 10 nA | 0.00013, 0.000015, 0.0035 nA | met |
@@ -71,8 +73,8 @@ This one passes the tests of the measurement scripts:
     make test
 
 `.ci/run` builds everything, runs the tests and runs `signoff run` whole on every configuration
-in signoff/. The whole-circuit conversion and weight runs take 31 to 41 CPU-minutes each, so CI
-takes most of an hour on 8 cores. `make whole-circuit` runs both benches at tt, slow and fast
+in signoff/. The whole-circuit conversion and weight runs take 31 to 41 CPU-minutes each, and CI
+took 2,696 s on 8 cores for commit 3698f1d. `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
 `make large-input`, `make mismatch` and `make crossings` run the cases that stay outside CI.
 

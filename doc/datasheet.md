@@ -83,17 +83,18 @@ the extracted array, doc/notes/large-input-weights.md).
 ## 4. Characteristics
 
 The figures below are from the transistor schematics of every block with the CDAC array drawn and
-extracted, from `signoff sim` runs of 2026-12-23 (the whole-circuit rows through
-build/whole_circuit.toml, the block rows through signoff/ortolan.toml) and from `signoff run
-signoff/cdac_array.toml` for the array alone. Rows still open are listed in signoff/pending with
+extracted. The whole-circuit rows (code error, conversion time, power and weight) are from `.ci/run`
+of 2026-12-23 on a clean clone of commit 3698f1d, with the power split by supply from a hand run of
+the same tt deck. The block rows are from `signoff sim` runs of 2026-12-23 through
+signoff/ortolan.toml, and the array rows from `signoff run signoff/cdac_array.toml`. Rows still open are listed in signoff/pending with
 their reasons.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
 | Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 1.169, 1.307, 1.151 LSB | conversion |
-| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 193, 414, 114 ns | conversion |
+| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 192, 414, 113 ns | conversion |
 | Power at 100 kS/s | 15 uW | tt | 1.866 uW (VDD 1.795, VREFP 0.065, VCM 0.006) | conversion |
-| Power at 100 kS/s | none | slow, fast | 1.398 uW, 3.761 uW | conversion |
+| Power at 100 kS/s | none | slow, fast | 1.3975 uW, 3.7605 uW (hand runs of the sign-off decks, doc/notes/timestep-stops.md) | conversion |
 | C1 weight, transistors against model procedure | 0.5 LSB | tt, slow, fast | 190.875 against 190.875, 191.375 against 191.250, 190.750 against 190.750 LSB | weight |
 | LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.076, 0.070, 0.083 LSB | cdac_weights |
 | MSB settling within the loop delay | 0.5 LSB | slow | 0.0080 LSB | settling |
@@ -117,8 +118,8 @@ the C1 weight on transistors was 191.625, 191.750, 191.750 and 191.500 LSB again
 191.500 and 190.875 LSB from the model procedure: 0.875, 0.375, 0.250 and 0.625 LSB apart, two of them
 over the row's 0.5 LSB. On each sample's own weights they agree within 0.181 LSB. With an input
 offset of 0.3 to 2.3 LSB for each sample added, which the procedure leaves out, the procedure gives
-every half bit for bit as the transistors do (doc/notes/weight-mismatch.md). The model that carries each sample's comparator offset is still to come,
-so the row on samples is open.
+every half bit for bit as the transistors do (doc/notes/weight-mismatch.md). The model that
+carries each sample's comparator offset is still to come, so the row on samples is open.
 
 The array measures 131.9 um by 53.6 um (7,070 um2). Its top-plate parasitic is 2.20 to 2.65% of
 C_T and its LSB-node parasitic 0.83 to 1.01% of 16 Cu over the three corners (doc/notes/cdac-layout.md).

@@ -206,6 +206,8 @@ frequency alone changed:
 A tt conversion run at 0.4 GHz took 2,415 CPU-s (42,977 points, longest step
 0.222 ns). Every run completed. conversion_post.py read the same eight codes,
 start-up code, gain, offset and code error at every corner as with 0.8 GHz; the
-conversion times moved by at most 0.6 ns and the power by at most 0.05%. The
+conversion times moved by at most 0.6 ns and the power by at most 0.05%
+(1.8657, 1.3975 and 3.7605 uW at tt, slow and fast; at tt VDD 1.7948, VREFP
+0.0648 and VCM 0.0061 uW). The
 weight runs gave every test-mode half bit for bit as before. The deck now
 holds 0.2 GHz, and its steps through a conversion stay below about 0.42 ns.

@@ -80,7 +80,9 @@ would need about half the MOSFETs or half the points. Attempts so far:
    (timestep-stops.md). Every run completed with the same codes, and the
    CPU-s fell to 2,084, 2,451 and 1,888 for the conversion and 2,039, 2,409
    and 1,870 for the weight run at tt, slow and fast. Those were eight runs side by side on
-   the eight cores, as in CI. The deck now holds this limit.
+   the eight cores. The deck now holds this limit, and `.ci/run` on commit
+   3698f1d gave 2,006, 2,465 and 1,892 CPU-s for the conversion and 2,030, 2,452 and
+   1,867 for the weight run, with a wall time of 2,696 s on 8 cores.
 
 Where the 1,500 s could still come from, with the slow conversion at 2,451 CPU-s
 (43,982 points, 56 ms a point, of them 32,801 points in the nine conversions):
@@ -91,8 +93,8 @@ Where the 1,500 s could still come from, with the slow conversion at 2,451 CPU-s
   idle points, about 450 s. Attempt 3 showed that the CLK edges then need a
   step limit of their own.
 - Both together give about 1,660 s on a loaded machine, still above the row.
-  Runs alone on the machine took 7 to 18% less CPU than the same runs in CI,
-  which would bring it near 1,500 s.
+  The earlier runs made alone on the machine took 6 to 21% less CPU than the same
+  runs in CI, which would bring it near 1,500 s.
 
 The rows therefore stay pending. They are not marked out of reach until those
 two measures are tried.
