@@ -12,16 +12,17 @@ from weight_bench import convert
 ORDER = (False, True, True, False)
 
 
-def halves_of(true, amplitude=483.0, pairs=256, noise=0.0, seed=1):
-    """Ideal test-mode halves of every code under a sine spanning one period a code."""
+def halves_of(true, amplitude=483.0, pairs=256, noise=0.0, seed=1, periods=1.0, phase=0.0, order=ORDER):
+    """Ideal test-mode halves of every code under a sine spanning the given periods a code."""
     generator = np.random.default_rng(seed)
     halves = []
     for code in range(1, 13):
         measured = weights.measured_cap(code)
         skip = (0,) if code == weights.SPLIT_CODE else ()
         for index in range(2 * pairs):
-            negative = ORDER[index % 4]
-            x = amplitude * np.sin(2 * np.pi * index / (2 * pairs)) + noise * generator.standard_normal()
+            negative = order[index % len(order)]
+            angle = 2 * np.pi * periods * index / (2 * pairs) + phase
+            x = amplitude * np.sin(angle) + noise * generator.standard_normal()
             residue = x - true[measured] if negative else x + true[measured]
             halves.append((code, negative, convert(residue, true, skip)))
     return halves
@@ -88,6 +89,17 @@ def test_gain_does_not_move_the_weights():
     true[4] += 1.0
     found = weights.estimate(weights.pairs_from_halves(halves_of(true, noise=0.3)))
     assert found.weights == pytest.approx(scaled(true), abs=0.1)
+
+
+def test_half_period_record_keeps_no_slope_bias():
+    # trough to crest: + - - + cancels the slope between pairs, + - alone leaves it
+    true = sar.NOMINAL_WEIGHTS.astype(float).copy()
+    true[0] += 4
+    half_period = dict(amplitude=400.0, periods=0.5, phase=-np.pi / 2)
+    found = weights.estimate(weights.pairs_from_halves(halves_of(true, **half_period)))
+    assert found.weights == pytest.approx(scaled(true), abs=0.1)
+    biased = weights.estimate(weights.pairs_from_halves(halves_of(true, order=(False, True), **half_period)))
+    assert np.max(np.abs(biased.weights - scaled(true))) > 0.3
 
 
 def test_pairs_out_of_reach_are_dropped_and_counted():
