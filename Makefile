@@ -18,7 +18,7 @@ LAYOUT     := build/layout/cdac_array.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings large-input mismatch clean
+.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings large-input mismatch logic-bench clean
 
 all: netlists logic layout
 
@@ -96,6 +96,10 @@ large-input: all build/.python-packages
 
 mismatch: all build/.python-packages
 	signoff sim benches/mismatch.toml weight --corner tt --samples 3 -j 3 --out build/signoff/mismatch
+
+# Conversion control in Icarus: self-checking bench and reset test
+logic-bench: logic
+	signoff sim $(CONFIG) logic --corner tt --out build/signoff/logic
 
 clean:
 	rm -rf build

@@ -1,0 +1,4 @@
+module logic_broken;
+    logic value;
+    assign value = missing_net &;
+endmodule
