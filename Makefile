@@ -18,7 +18,7 @@ LAYOUT     := build/layout/cdac_array.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings large-input mismatch logic-bench clean
+.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings large-input mismatch logic-bench flow clean
 
 all: netlists logic layout
 
@@ -100,6 +100,10 @@ mismatch: all build/.python-packages
 # Conversion control in Icarus: self-checking bench and reset test
 logic-bench: logic
 	signoff sim $(CONFIG) logic --corner tt --out build/signoff/logic
+
+# Stock OpenROAD flow of the conversion control, slack at slow and fast
+flow: logic
+	signoff sim $(CONFIG) flow --corner tt --out build/signoff/flow
 
 clean:
 	rm -rf build
