@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import conversion_post  # noqa: E402
+import model_bench  # noqa: E402
 import sar  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -210,6 +211,55 @@ def network_weights(ports, elements, units, step):
     return np.array(weights)
 
 
+def reduced_couplings(ports, elements, units):
+    """The array's network with the run's own unit values, reduced onto its four
+    floating nodes: {(node, port): C} in the model's lower-case names, every
+    ground-like node taken as vss."""
+    floating = ["topp", "topn", "lsbp", "lsbn"]
+    driven = [port.lower() for port in ports if port.lower() not in floating]
+
+    def name(node):
+        node = node.lower()
+        return "vss" if node in ("0", "untied_substrate", "gnd") else node
+
+    internal = sorted({name(node) for _, a, b, _ in elements for node in (a, b)} - set(floating) - set(driven))
+    order = floating + driven + internal
+    index = {node: k for k, node in enumerate(order)}
+    matrix = np.zeros((len(order), len(order)))
+    for element, a, b, value in elements:
+        value = units[element] if value is None else value
+        i, j = index[name(a)], index[name(b)]
+        if i != j:
+            matrix[i, i] += value
+            matrix[j, j] += value
+            matrix[i, j] -= value
+            matrix[j, i] -= value
+
+    kept = len(floating) + len(driven)
+    if internal:
+        matrix = matrix[:kept, :kept] - matrix[:kept, kept:] @ np.linalg.solve(matrix[kept:, kept:], matrix[kept:, :kept])
+    return {(node, other): -matrix[i, j] for i, node in enumerate(floating)
+            for j, other in enumerate(order[:kept]) if j != i}
+
+
+def model_pairs_on_model(netlist, header, couplings, references, temperature, pair_inputs, code, folder):
+    """The test-mode pairs of the transistor run, taken by the real-number model
+    with this run's capacitances and the comparator's offset at this corner. The
+    model runs noiseless, as the transistor transient does."""
+    comparator = model_bench.ngspice(model_bench.comparator_deck(header, netlist, model_bench.corner_lines(header),
+                                                                references["vcm"]), "comparator", folder)
+    offset, _ = model_bench.comparator_figures(comparator)
+    parameters = folder / "model_params.txt"
+    model_bench.write_parameters(parameters, couplings, {"temperature": temperature, "comparator_offset": offset,
+                                                         "comparator_noise": 0.0, **references})
+    image = model_bench.compile_model(folder)
+    inputs = [pair_inputs[0]] + [x for x in pair_inputs for _ in range(2)]
+    stimulus = [(inputs[0] * sar.LSB, 0, 0)] + [(x * sar.LSB, 1, code) for x in inputs[1:]]
+    bits, signs = model_bench.run_model(image, folder, "model_pairs", stimulus, parameters, 1, noiseless=True)
+    records = [{"bits": row, "negative": bool(sign)} for row, sign in zip(bits, signs)]
+    return transistor_pairs(records), offset
+
+
 def unit_capacitances(log_text):
     """Capacitance of every cap_cmim unit of the array, from the run's 'show c' table."""
     units, names = {}, []
@@ -300,6 +350,24 @@ def main():
     print(f"weight_model_lsb = {np.mean(model):.4f}")
     print(f"weight_error_lsb = {abs(np.mean(transistor) - np.mean(model)):.4f}")
 
+    # The real-number model with this run's capacitances, beside the procedure above
+    references = {name: float(value) for name, value in
+                  re.findall(r"(?im)^\.param\s+(vrefp|vrefn|vcm)\s*=\s*(\S+)", "\n".join(corner))}
+    if set(references) != {"vrefp", "vrefn", "vcm"}:
+        raise SystemExit("weight_bench: the header sets no vrefp, vrefn and vcm")
+    couplings = reduced_couplings(ports, elements, units)
+    check = model_bench.transfer_weights(couplings, step)
+    print(f"reduced_check_lsb = {np.max(np.abs(check - weights)):.4f}")
+    try:
+        on_model, offset = model_pairs_on_model(netlist, header, couplings, references,
+                                                float(os.environ["SIGNOFF_TEMP"]) + 273.15, pair_inputs, options.code, folder)
+    except (model_bench.BenchError, KeyError) as error:
+        raise SystemExit(f"weight_bench: the model run failed ({error})")
+    print(f"comparator_offset_uv = {offset * 1e6:.1f}")
+    rtl_model = pair_differences(on_model, options.code, weights)
+    print(f"weight_rtl_model_lsb = {np.mean(rtl_model):.4f}")
+    print(f"model_check_lsb = {abs(np.mean(rtl_model) - np.mean(model)):.4f}")
+
     # An input-referred offset (the comparator's, mainly) that the model procedure leaves out
     matched, low, high = input_offset(pairs, weights, pair_inputs, options.code)
     print(f"offset_halves_matched = {matched}")
@@ -309,9 +377,10 @@ def main():
     # The specification's row: nominal weights, as a tester without the CDAC run would reconstruct
     if options.code == SKIP_C1 and options.held == 0.0:
         transistor_msb = measured_msb(pairs)
-        model_msb_value = model_msb(weights)
+        model_msb_value = measured_msb(on_model)
         print(f"msb_transistor_lsb = {transistor_msb:.4f}")
         print(f"msb_model_lsb = {model_msb_value:.4f}")
+        print(f"msb_procedure_lsb = {model_msb(weights):.4f}")
         print(f"msb_error_lsb = {abs(transistor_msb - model_msb_value):.4f}")
     print(f"cpu_s = {conversion_post.cpu_seconds(folder / 'weight_tran.log'):.1f}")
 

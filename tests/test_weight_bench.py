@@ -131,3 +131,36 @@ def test_a_netlist_without_the_array_fails(tmp_path):
     (tmp_path / "other.spice").write_text(".subckt other A B\nC1 A B 1f\n.ends\n")
     with pytest.raises(SystemExit):
         weight_bench.array_elements(tmp_path / "other.spice")
+
+
+# ------------------------------------------------------------------------------
+# Network reduced onto the floating nodes
+# ------------------------------------------------------------------------------
+
+PORTS = ["TOPP", "TOPN", "LSBP", "LSBN", "BP1", "BN1", "VCM", "VSS"]
+
+
+def test_series_pair_reduces_to_its_series_value():
+    # 30 fF and 60 fF in series through an inner node give 20 fF from BP1 to TOPP
+    elements = [("c1", "TOPP", "mid", 30e-15), ("c2", "mid", "BP1", 60e-15), ("c3", "TOPN", "BN1", 10e-15),
+                ("xunit", "LSBP", "TOPP", None), ("c4", "LSBN", "0", 5e-15)]
+    couplings = weight_bench.reduced_couplings(PORTS, elements, {"xunit": 21e-15})
+    assert couplings[("topp", "bp1")] == pytest.approx(20e-15)
+    assert couplings[("topn", "bn1")] == pytest.approx(10e-15)
+    assert couplings[("topp", "lsbp")] == pytest.approx(21e-15)
+    assert couplings[("lsbp", "topp")] == pytest.approx(21e-15)
+    assert couplings[("lsbn", "vss")] == pytest.approx(5e-15)
+    assert couplings[("topp", "bn1")] == pytest.approx(0.0)
+
+
+def test_inner_node_to_ground_takes_its_share():
+    # TOPP - 10 fF - inner - 10 fF - VCM, with 20 fF from inner to ground
+    elements = [("c1", "TOPP", "inner", 10e-15), ("c2", "inner", "VCM", 10e-15), ("c3", "inner", "0", 20e-15)]
+    couplings = weight_bench.reduced_couplings(PORTS, elements, {})
+    assert couplings[("topp", "vcm")] == pytest.approx(2.5e-15)
+    assert couplings[("topp", "vss")] == pytest.approx(5e-15)
+
+
+def test_unit_without_a_value_fails():
+    with pytest.raises(KeyError):
+        weight_bench.reduced_couplings(PORTS, [("xunit", "TOPP", "BP1", None)], {})
