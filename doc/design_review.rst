@@ -40,7 +40,10 @@ digitise its weight.
      - serious
      - Superseded by row 25: return-to-zero decision gates, ready from DECP
        or DECN, each decision stored once.
-     - See row 25. STA of the routed logic is pending with the flow.
+     - See row 25. STA of the routed logic (flow bench, project rows
+       flow_*): setup slack 0.093 and 0.176 ns and hold slack 0.449 and
+       0.179 ns at the slow and fast Liberty corners, DECP into the decision
+       latches with 0.3 ns each side.
    * - 2
      - False ready while both StrongARM outputs dip to their common mode
      - serious
@@ -69,7 +72,9 @@ digitise its weight.
        LSB-node wire load estimated at 2 fF against 16 Cu.
      - cdac_weights on the extracted array (configuration cdac_array, locked
        row shortfall): 0.076, 0.070 and 0.083 LSB at tt, slow and fast, with
-       the LSB-node parasitic at 0.83 to 1.01% of 16 Cu. Model DNL is pending.
+       the LSB-node parasitic at 0.83 to 1.01% of 16 Cu. Model DNL on the
+       extracted array is 1.00 to 1.19 LSB, because the LSB side is 8% heavy
+       (row 43); calibrated_dnl is pending (doc/notes/model-linearity.md).
    * - 6
      - Top-plate parasitic shrinks the reach
      - moderate
@@ -115,14 +120,19 @@ digitise its weight.
      - Noise budget arithmetic
      - moderate
      - Comparator design maximum 500 uV, limit 650 uV.
-     - Comparator noise bench; the model run with 800 uV is pending.
+     - Comparator noise bench (213, 162 and 277 uV). Model with 750 uV of
+       comparator noise (project row noise_budget): SNDR 55.35 to 55.93 dB at
+       tt, slow and fast, below 57 dB.
    * - 13
      - C1 test-mode headroom
      - moderate
      - The input is not scaled during a test conversion, so pairs whose
        input plus or minus the weight leaves the reach are excluded and
        counted.
-     - Pending with the model.
+     - Model bench at every corner and sample: about 700 of 3,072 pairs
+       dropped and counted, most of them under code 12, with comparator
+       offsets of up to 7.3 mV at the fast samples; weights still within
+       0.057 LSB of the array's (project row model_weight_error).
    * - 14
      - Floating plate clamped at large inputs
      - serious
@@ -132,7 +142,8 @@ digitise its weight.
      - SNDR fallback wrong
      - moderate
      - Comparator acceptance limit 650 uV, design maximum 500 uV.
-     - Pending with the model (750 uV run must fall below 57 dB).
+     - As row 12: the 750 uV model run gives 55.35 to 55.93 dB (project row
+       noise_budget).
    * - 16
      - Droop budget at fast capacitance
      - moderate
@@ -157,15 +168,20 @@ digitise its weight.
    * - 20
      - Sine estimate recovers part of a weight error
      - moderate
-     - The estimator iterates on the stored codes (model).
-     - Pending with the model.
+     - The estimator solves all weights together from the stored codes and
+       repeats until they stop changing (scripts/weights.py).
+     - tests/test_weights.py recovers C1 set 4 LSB heavy within 0.1 LSB;
+       the model bench recovers the extracted array's weights within 0.026
+       to 0.057 LSB.
    * - 21
      - Slope bias with a free-running sine
      - serious
      - TEST_SIGN runs + - - + over each pair of pairs, and the estimate
        averages D+ - D- whatever the order.
      - Logic implements the order; weight bench pairs either order.
-       Estimator test on a half-period sine is pending with the model.
+       tests/test_weights.py: a trough-to-crest record with + - - + recovers
+       every weight within 0.1 LSB, and the same record with + - only is off
+       by 2.5 LSB. The model bench's sine spans one period a code.
    * - 22
      - Test-mode inputs changing just before the sampling edge
      - moderate
@@ -173,8 +189,9 @@ digitise its weight.
        starts a pair, and TEST_SIGN restarts at the positive half after a
        change. The measured capacitor is driven from the delayed clock.
      - The conversion deck in test mode raises TEST_EN 5 ns before a
-       sampling edge (weight bench); the logic bench case is pending with the
-       logic's self-checking bench.
+       sampling edge (weight bench). The logic bench changes TEST_EN and
+       TEST_CAP mid-pair, 5 ns before a falling edge after an odd sample,
+       with no failure (project row logic_bench).
    * - 23
      - Bootstrap stress rule cannot hold as written
      - moderate
@@ -205,7 +222,8 @@ digitise its weight.
      - serious
      - Code 12 measures C1 directly; the sine estimator iterates (model).
      - tests/test_weight_bench.py recovers C1 set 4 and 10 LSB off;
-       the sine estimator test is pending with the model.
+       tests/test_weights.py and the model bench recover every weight (rows
+       20 and 21).
    * - 25
      - Decision capture race seen: DECP led BITCLK by 0.11 ns at tt and
        trailed it at slow with the logic's pin loads
@@ -252,14 +270,16 @@ digitise its weight.
      - Conversion bench prints early_done (project row startup): 0 at tt,
        slow and fast; a transistor run of the logic alone with RST_N released
        while CLK was low showed no CONV_EN before the first falling edge.
+       The logic bench asserts RST_N during conversions and checks that none
+       starts before a falling CLK edge (project row logic_bench).
    * - 30
      - TEST_SIGN changes while DONE is still high
      - moderate
      - TEST_SIGN is a register loaded as the last cycle's flag rises, so it
        changes only with a new conversion's decisions.
      - Weight bench prints test_sign_changes (project row test_sign_hold): 0
-       at tt, slow and fast; the logic bench case is pending with the logic's
-       self-checking bench.
+       at tt, slow and fast. The logic bench checks that TEST_SIGN never
+       changes while DONE is high (project row logic_bench).
    * - 31
      - Tracking figure counts a fixed aperture delay
      - moderate

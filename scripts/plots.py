@@ -31,7 +31,7 @@ def spectrum_dbfs(values):
     values = np.asarray(values, float)
     power = np.abs(np.fft.rfft(values - values.mean())) ** 2
     power[1:-1] *= 2
-    full_scale = (511.5 ** 2 / 2) * values.size ** 2 / 2
+    full_scale = 511.5 ** 2 * values.size ** 2 / 2
     return 10 * np.log10(np.maximum(power / full_scale, 1e-20))
 
 

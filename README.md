@@ -23,27 +23,37 @@ weights is done outside the macro.
 
 ## Results
 
-The table below gives the specification's rows and the project's own rows. The figures are
-from the transistor schematics of every block with the CDAC array drawn and extracted
-(layout/cdac_array.tcl). The whole-circuit rows (code error, power, weight, conversion time and
-CPU) are from `.ci/run` of 2026-12-23 on a clean clone of commit 3698f1d, which holds the conversion
-deck's present step limit. The block rows are from `signoff sim signoff/ortolan.toml BENCH --corner
+The table below gives the specification's rows and the project's own rows, as the datasheet
+(doc/datasheet.md) does. The transistor figures are from the schematics of every block with the
+CDAC array drawn and extracted (layout/cdac_array.tcl). The whole-circuit rows (code error,
+power, conversion time and CPU) are from `.ci/run` of 2026-12-23 on a clean clone of commit
+3698f1d. The block rows are from `signoff sim signoff/ortolan.toml BENCH --corner
 tt,slow,fast` runs of 2026-12-23, and the array alone is from `signoff run
-signoff/cdac_array.toml`. The power split by supply is from a hand run of the same tt deck
-(doc/notes/timestep-stops.md). The model is not built
-yet. signoff/pending gives the reason for every row that is not met.
+signoff/cdac_array.toml`. The model rows are from `signoff sim signoff/ortolan.toml model
+model_noise model_wide --corner tt,slow,fast --samples 5` of 2026-12-23 on commit 02a014a, and
+cover five fixed-seed samples a corner. signoff/pending gives the reason for every row that is
+not met.
 
 | Row | Limit | Figure (tt, slow, fast) | Status |
 |---|---|---|---|
 | conversion_tt, conversion (code error after best fit, eight held inputs) | 2 LSB, 4 LSB | 1.169, 1.307, 1.151 LSB | met |
 | power at 100 kS/s | 15 uW | 1.866 uW at tt (VDD 1.795, VREFP 0.065, VCM 0.006) | met |
-| weight, C1 against the model procedure | 0.5 LSB | 0.000, 0.125, 0.000 LSB | met |
-| weight on four mismatch samples at tt (benches/mismatch.toml, outside CI) | 0.5 LSB | 0.875, 0.375, 0.250, 0.625 LSB | not met: the model procedure has no offset (doc/notes/weight-mismatch.md) |
+| weight, C1 on transistors against the model | 0.5 LSB | 0.000 at tt (`signoff sim` of 2026-12-23); 0.125, 0.000 at slow and fast against the earlier Python procedure (CI of 3698f1d) | met |
+| weight on four mismatch samples at tt (benches/mismatch.toml, outside CI) | 0.5 LSB | 0.875, 0.375, 0.250, 0.625 LSB against the earlier Python procedure | not met (doc/notes/weight-mismatch.md) |
 | shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.076, 0.070, 0.083 LSB | met |
 | settling at slow | 0.5 LSB | 0.0080 LSB | met |
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.263 LSB | met |
 | tracking, 50 kHz full-scale sine | 0.5 LSB | 0.032, 0.078, 0.080 LSB | met |
 | comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
+| calibrated_dnl (model) | 0.7 LSB | 1.00 to 1.09, 1.00, 1.00 to 1.19 LSB | not met: the drawn LSB side is 8% heavy (doc/notes/model-linearity.md) |
+| calibrated_inl (model) | 1.0 LSB | 0.71 to 0.81, 0.65 to 0.76, 0.71 to 0.78 LSB | met |
+| sndr after weight measurement (model), with nominal weights beside it | 57 dB | 57.94 to 58.09, 58.18 to 58.28, 57.66 to 57.82 dB (nominal weights 50.1 to 51.8 dB) | met |
+| sndr_stretch (model) | 60 dB | as sndr | not met (stretch) |
+| noise_budget, model SNDR with 750 uV comparator noise (project) | below 57 dB | 55.44 to 55.70, 55.64 to 55.93, 55.35 to 55.81 dB | met |
+| wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt) | 0.7 LSB, 1.0 LSB, 57 dB | 1.00 to 1.12 LSB, 0.68 to 0.78 LSB, 57.83 to 58.17 dB | DNL not met, as calibrated_dnl |
+| model_weight_error, estimate against the array's AC weights (project) | 0.25 LSB | 0.030 to 0.038, 0.026 to 0.057, 0.032 to 0.047 LSB | met |
+| logic_bench, logic_reset (Icarus) | 0 failures, 0 unknowns | 0 failures in 613 conversions, 0 unknowns on RTL and netlist | met |
+| flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.093 and 0.176 ns, hold 0.449 and 0.179 ns, 0 violations | met |
 | conversion_time, CONV_EN to DONE (project) | 700 ns | 192, 414, 113 ns | met |
 | startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
 | test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
@@ -53,13 +63,11 @@ yet. signoff/pending gives the reason for every row that is not met.
 | reference_short, VREFP current with UP and DN high (project) | 10 nA | 0.00013, 0.000015, 0.0035 nA | met |
 | bootstrap_stress, largest terminal-pair voltage (project) | 1.1 VDD | 1.072, 1.060, 1.054 VDD | met |
 | aperture_delay, fitted sampling delay (project) | 3 ns | 0.90, 2.15, 0.90 ns | met |
-| calibrated DNL, INL, SNDR (model) | 0.7 LSB, 1.0 LSB, 57 dB | none | model not built |
-| logic bench, reset test, flow | 0 failures, 0 unknowns, 0 ns slack | none | not built |
 
 ## Set-up and use
 
 The project needs the tools of this machine kind: ngspice, xschem, Yosys, Icarus Verilog, Magic,
-Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, and `signoff`, the project's sign-off command.
+Netgen, KLayout, the IHP SG13G2 kit under PDK_ROOT, OpenROAD with its flow scripts under FLOW_HOME, Python 3 with numpy (and matplotlib for the plots), and `signoff`, the project's sign-off command.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failing item is on the pending list.
 
@@ -77,6 +85,9 @@ in signoff/. The whole-circuit conversion and weight runs take 31 to 41 CPU-minu
 took 2,696 s on 8 cores for commit 3698f1d. `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
 `make large-input`, `make mismatch` and `make crossings` run the cases that stay outside CI.
+`make logic-bench` and `make flow` run the logic's bench and its OpenROAD flow alone. The
+datasheet's plots are drawn by `python3 scripts/plots.py RUN/model_curves.npz --title TEXT` from
+a model bench run.
 
 ## Layout of the repository
 
@@ -85,8 +96,10 @@ with eight times the time-out, and `make conversion` runs the conversion at tt t
 | xschem/ | one schematic per analog block, the project symbols and xschemrc |
 | spice/ | the hand-written top level, ortolan_sar.spice |
 | layout/ | the Magic script that draws the CDAC array |
-| rtl/, flow/ | conversion control in SystemVerilog and its Yosys script |
+| rtl/ | conversion control in SystemVerilog |
+| flow/ | its Yosys script and its OpenROAD flow, config and constraints |
+| model/ | real-number model of the analog part, its testbench, and the logic's bench and reset test |
 | benches/ | ngspice decks, one per row |
-| scripts/, tests/ | reconstruction, fits and bench post-processing, with their tests |
+| scripts/, tests/ | reconstruction, weight estimate, DNL/INL, FFT, bench scripts and plots, with their tests |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |

@@ -5,9 +5,27 @@
 ortolan-sar is a 10-bit, 100 kS/s fully differential successive-approximation ADC hard macro
 for IHP SG13G2 at 1.2 V. The input is sampled on the top plates of a split-capacitor CDAC by two
 bootstrapped switches. A StrongARM comparator with return-to-zero decision gates decides on the
-top-plate difference, and an asynchronous loop clocks twelve bit cycles after each falling CLK edge. The
-macro outputs the twelve raw decisions. Codes are reconstructed outside the macro with nominal
-weights, or with weights measured in the test mode.
+top-plate difference, and an asynchronous loop clocks twelve bit cycles after each falling CLK
+edge. Eleven capacitors with sub-binary weights give twelve decisions, so a decision that a later
+cycle can still correct does not need full settling.
+
+The macro outputs the twelve raw decisions. Codes are reconstructed outside the macro, with
+nominal weights or with weights that a production tester measures in the test mode and stores.
+The measured weights correct an array that is not matched to 10 bits.
+
+```
+ VINP ──[sar_bootstrap]── TOPP ──┬──────────────┐
+                                 │   cdac_array │   ┌────────────┐ DECP,DECN ┌────────────┐ BITCLK
+ VINN ──[sar_bootstrap]── TOPN ──┤  (C1..C11,   ├──>│ comparator ├──────────>│ ready_loop ├───────┐
+                                 │   Ca, dummy) │   └─────▲──────┘           └─────▲──────┘       │
+                  22 bottom plates ▲  LSBP/LSBN ▲         │ CLKC       DECP        │ CONV_EN      │
+            cdac_switch x22 ───────┘ cdac_reset ┘         └────────────────────────┴──── sar_logic ┘
+            (VREFP / VCM / VREFN)                           CLK RST_N TEST_EN TEST_CAP ──> DOUT DONE TEST_SIGN
+```
+
+Every block is dynamic and draws no static current. The macro contains no feedback amplifier and
+no self-biased block, so it has no loop to stabilise and no bias point that needs a start-up
+circuit. Its only start-up condition is the one of section 3.
 
 ## 2. Pins
 
@@ -18,16 +36,65 @@ The macro's pins are listed below. Digital pins are 1.2 V CMOS.
 | VINP, VINN | analog in | differential input, 0 to 1.0 V each about VCM, 2.0 Vpp differential full scale |
 | VREFP, VREFN, VCM | analog in | references, 1.0 V, 0 V and 0.5 V |
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK | in | sample clock: high tracks, the falling edge samples; high at least 200 ns, low at least 800 ns |
+| CLK | in | sample clock: high tracks, the falling edge samples |
 | RST_N | in | asynchronous reset, active low |
-| TEST_EN, TEST_CAP[3:0] | in | weight-measurement mode and the capacitor measured (1 to 11; 12 measures C1 with C1 left at VCM during the conversion), registered on the rising CLK edge that starts a pair |
-| DOUT[11:0] | out | decisions of the last conversion, DOUT[11] first; valid while DONE is high |
+| TEST_EN | in | weight-measurement mode, taken at the rising CLK edge that starts a pair |
+| TEST_CAP[3:0] | in | capacitor measured in the test mode (table below), taken with TEST_EN |
+| DOUT[11:0] | out | decisions of the last conversion, DOUT[11] first |
 | DONE | out | rises after the twelfth decision is stored, falls after CLK rises |
-| TEST_SIGN | out | half of the pair that DOUT belongs to (0 positive, 1 negative); changes only when a conversion's last decision is stored |
+| TEST_SIGN | out | half of the pair that DOUT belongs to, 0 for the positive half and 1 for the negative half |
 
-## 3. Operation
+The TEST_CAP codes are given below. Code 12 is the one for C1's weight. Code 1 also measures C1,
+but a pair whose halves take opposite first decisions then returns the nominal 192 LSB whatever
+C1 weighs, so the tester uses code 12.
 
-### 3.1 Conversion
+| TEST_CAP | Capacitor measured | Capacitors used in the conversion |
+|---|---|---|
+| 1 | C1 | C1 to C11 |
+| 2 to 11 | C2 to C11 | C1 to C11 |
+| 12 | C1 | C2 to C11 (C1 stays at VCM) |
+| 0, 13 to 15 | none | C1 to C11 (a normal conversion) |
+
+## 3. Timing
+
+The timing requirements and characteristics are listed below. Conversion times are from the
+whole-circuit conversion bench (schematic blocks with the extracted array).
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| CLK high time (tracking) | 200 | | | ns |
+| CLK low time | 800 | | | ns |
+| Sample rate | | 100 | 100 | kS/s |
+| Falling CLK to DONE (tt, slow, fast) | | 192, 414, 113 | 700 | ns |
+| TEST_EN, TEST_CAP set-up to rising CLK | 100 | | | ns |
+| TEST_EN, TEST_CAP hold after rising CLK | 0 | | | ns |
+| CLK low after VDD is up, before the first sample | 300 | | | ns |
+
+The sequence is the same at lower rates, but the 10 kS/s range with CLK high for up to 50 us
+is not characterised yet.
+
+DOUT and TEST_SIGN are valid from the rising edge of DONE until CLK rises. DOUT reads zero 0.3
+to 0.6 ns after CLK rises, so a host latches DOUT on the rising edge of DONE or at any time
+before CLK rises. TEST_SIGN changes only when a new conversion's last decision is stored, just
+before DONE rises, and never while DONE is high.
+
+```
+           track          sample                                             track
+CLK      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________________/‾‾‾‾‾‾‾
+RSTL     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________________/‾‾‾‾‾‾
+CONV_EN  _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+BITCLK   ________________________/\___/\___/\__ .. __/\___/\________________________
+DONE     _______________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+DOUT     xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx<        valid          >xxxxx
+TEST_EN  ==X===========================================================================
+         taken at the rising CLK edge that starts a pair
+```
+
+RSTL, CONV_EN and BITCLK are internal nodes, drawn to show the order of events.
+
+## 4. Operation
+
+### 4.1 Conversion
 
 While CLK is high, the top plates follow the inputs, every bottom plate is at VCM and the LSB-side
 nodes are held at VCM. The falling CLK edge opens the bootstrapped switches. Two kit delay cells
@@ -57,37 +124,71 @@ The nominal weights are given below in LSB of 1.953 mV. The value of a conversio
 C8 to C11 sit on the LSB-side node behind the bridge capacitor Ca = 16/15 Cu, with a 1 Cu dummy
 at VCM. Cu is a 3.6 um square cap_cmim of 20 fF, so C_T is about 640 fF a side.
 
-### 3.2 Weight measurement
+### 4.2 Weight measurement
 
-With TEST_EN high, the capacitor chosen by TEST_CAP (1 to 11) is measured in pairs of samples.
-While the input is tracked, that capacitor's bottom plates are held at the references (P side at
-VREFN and N side at VREFP for the positive half, swapped for the negative half). They return to
-VCM with CONV_EN, after the sampling switches and the LSB-node reset have opened, and the first
-comparison comes one settling window later. The conversion therefore sees the input plus or minus the
-capacitor's weight, and half the mean difference of a pair's reconstructed codes is the weight.
-No bottom plate is ever left floating, so every plate stays between VREFN and VREFP at any input.
-
-Code 12 measures C1 and keeps C1 at VCM through the conversion, so that the other capacitors
-(319 LSB together) digitise its weight. With C1 used in the conversion, a pair whose two halves
-take opposite first decisions returns the nominal 192 LSB whatever C1 weighs.
+With TEST_EN high, the capacitor chosen by TEST_CAP is measured in pairs of samples. While the
+input is tracked, that capacitor's bottom plates are held at the references (P side at VREFN
+and N side at VREFP for the positive half, swapped for the negative half). They return to VCM
+with CONV_EN, after the sampling switches and the LSB-node reset have opened, and the first
+comparison comes one settling window later. The conversion therefore sees the input plus or
+minus the capacitor's weight, and half the difference of a pair's reconstructed values is the
+weight. No bottom plate is ever left floating, so every plate stays between VREFN and VREFP at
+any input.
 
 The halves run + - - + over two pairs, so the slope of a slow input cancels between pairs.
 TEST_EN and TEST_CAP are taken only at the rising CLK edge that starts a pair, and a change
-restarts the sequence at the positive half. Pairs whose input plus or minus the weight leaves the
-reach are excluded by the estimator. The input must be held near mid-scale while a capacitor is
-measured. At held inputs of +0.93 V and -0.93 V, C1 pairs on transistors read 4.2 to 4.3 LSB away
-from charge balance at the fast corner and at ff, 1.08 V, 70 C, because one decision of the half
-close to the edge of the reach went the other way (benches/large_input.toml, schematic blocks with
-the extracted array, doc/notes/large-input-weights.md).
+restarts the sequence at the positive half.
 
-## 4. Characteristics
+On transistors, C1 pairs at held inputs of +0.93 V and -0.93 V read 4.2 to 4.3 LSB away from
+charge balance at the fast corner and at ff, 1.08 V, 70 C, because one decision of the half
+close to the edge of the reach went the other way (benches/large_input.toml, schematic blocks
+with the extracted array, doc/notes/large-input-weights.md). That case is open. The model's
+weight measurement of section 5 does not include it.
+
+## 5. Calibration procedure
+
+The tester measures every weight once and stores the eleven values. For each code c of 2 to 12:
+
+1. Set TEST_EN high and TEST_CAP to c at least 100 ns before a rising CLK edge.
+2. Apply a slow sine of about -0.5 dBFS that spans a whole number of periods over the record.
+3. Take 512 conversions (256 pairs) at 100 kS/s, storing DOUT and TEST_SIGN at each rising DONE.
+   Conversion 2j and 2j + 1 of the record form pair j.
+
+The first code of the record after TEST_EN or TEST_CAP changes is a positive half. A pair whose
+either half has all twelve decisions equal has left the reach and is dropped. In the model's
+run at -0.5 dBFS this drops about 700 of the 3,072 pairs, most of them under code 12, where the
+other capacitors reach only 319.5 LSB.
+
+The weights w_1 to w_11 are solved together from the stored pairs. Each pass starts from the
+last pass's weights (the nominal ones at first) and sets each w_k to the mean over the pairs
+that measure C_k of
+
+    sum over j of (b+_j - b-_j) w_j + (b+_12 - b-_12) / 2
+
+where b+ and b- are the decisions of the positive and negative half and the term of C1 is left
+out for code 12. The weights are then scaled so that they sum to 511. Passes repeat until no
+weight moves by more than 1e-9 LSB. A pair whose measured capacitor
+decides alike in both halves returns that capacitor's weight as it stands, so a single pass
+recovers only part of an error. scripts/weights.py holds the procedure.
+
+A conversion's value in LSB and its output code are
+
+    D    = sum over k of (2 b_k - 1) w_k + (2 b_12 - 1) / 2
+    code = floor(D + 512), limited to 0 to 1023
+
+with b_1 the first decision (DOUT[11]) and the stored weights, or the nominal weights of
+section 4.1 before calibration.
+
+## 6. Characteristics
+
+### 6.1 Transistor level
 
 The figures below are from the transistor schematics of every block with the CDAC array drawn and
-extracted. The whole-circuit rows (code error, conversion time, power and weight) are from `.ci/run`
+extracted. The whole-circuit rows (code error, conversion time and power) are from `.ci/run`
 of 2026-12-23 on a clean clone of commit 3698f1d, with the power split by supply from a hand run of
 the same tt deck. The block rows are from `signoff sim` runs of 2026-12-23 through
-signoff/ortolan.toml, and the array rows from `signoff run signoff/cdac_array.toml`. Rows still open are listed in signoff/pending with
-their reasons.
+signoff/ortolan.toml, and the array rows from `signoff run signoff/cdac_array.toml`. Rows still
+open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
@@ -95,7 +196,8 @@ their reasons.
 | Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 192, 414, 113 ns | conversion |
 | Power at 100 kS/s | 15 uW | tt | 1.866 uW (VDD 1.795, VREFP 0.065, VCM 0.006) | conversion |
 | Power at 100 kS/s | none | slow, fast | 1.3975 uW, 3.7605 uW (hand runs of the sign-off decks, doc/notes/timestep-stops.md) | conversion |
-| C1 weight, transistors against model procedure | 0.5 LSB | tt, slow, fast | 190.875 against 190.875, 191.375 against 191.250, 190.750 against 190.750 LSB | weight |
+| C1 weight, transistors against the model | 0.5 LSB | tt | 190.875 against 190.875 LSB (model, `signoff sim` of 2026-12-23, 2,401 CPU-s) | weight |
+| C1 weight, transistors against the earlier Python procedure | 0.5 LSB | slow, fast | 191.375 against 191.250, 190.750 against 190.750 LSB (CI of 3698f1d) | weight |
 | LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.076, 0.070, 0.083 LSB | cdac_weights |
 | MSB settling within the loop delay | 0.5 LSB | slow | 0.0080 LSB | settling |
 | Top-plate droop from the sampling edge through a conversion | 0.5 LSB | fast | 0.263 LSB | droop |
@@ -111,20 +213,83 @@ The comparator and the loop draw about 437 fJ and 327 fJ a cycle at tt (comparat
 about 0.9 uW together at 100 kS/s. The C1 weight on the extracted array is 185.9 LSB at tt
 (cdac_weights), against the nominal 192 LSB, because the array's wiring adds to C_T (its top-plate
 parasitic alone is 2.4% of C_T at tt). The weight row reconstructs with nominal weights, as a tester
-would before calibration, and reads 190.9 LSB on transistors and in the model procedure alike.
+would before calibration. The model's four pairs are taken by the real-number model around the
+same logic, noiseless as the transistor transient is, on the run's own capacitances and the
+comparator's offset at the corner. At tt the model gives all eight halves bit for bit as the
+transistors do, with a comparator offset below the bisection's 20 uV step. The slow and fast
+figures were taken with the earlier Python procedure, which gives the same halves as the model
+when the offset is zero.
 
 On four mismatch samples at tt (benches/mismatch.toml, schematic blocks with the extracted array)
 the C1 weight on transistors was 191.625, 191.750, 191.750 and 191.500 LSB against 190.750, 191.375,
 191.500 and 190.875 LSB from the model procedure: 0.875, 0.375, 0.250 and 0.625 LSB apart, two of them
 over the row's 0.5 LSB. On each sample's own weights they agree within 0.181 LSB. With an input
 offset of 0.3 to 2.3 LSB for each sample added, which the procedure leaves out, the procedure gives
-every half bit for bit as the transistors do (doc/notes/weight-mismatch.md). The model that
-carries each sample's comparator offset is still to come, so the row on samples is open.
+every half bit for bit as the transistors do (doc/notes/weight-mismatch.md). The real-number
+model now takes a comparator offset, but from a run of the comparator alone, which the kit
+draws apart from the whole circuit's comparator, so the row on samples stays open.
 
 The array measures 131.9 um by 53.6 um (7,070 um2). Its top-plate parasitic is 2.20 to 2.65% of
 C_T and its LSB-node parasitic 0.83 to 1.01% of 16 Cu over the three corners (doc/notes/cdac-layout.md).
 
-## 5. Blocks
+### 6.2 Model
+
+The real-number model (model/ortolan_analog.sv) runs rtl/sar_logic.sv in Icarus and takes, at
+each corner and mismatch sample, the capacitances of the extracted array from an AC run, and the
+comparator's offset and .noise estimate from a run of the comparator alone. The figures below are
+from `signoff sim signoff/ortolan.toml model model_noise model_wide --corner tt,slow,fast
+--samples 5` of 2026-12-23 on commit 02a014a. Each range covers the five fixed-seed samples of
+the corner.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Corrected DNL | 0.7 LSB | 1.00 to 1.09 LSB | 1.00 LSB | 1.00 to 1.19 LSB |
+| Corrected INL | 1.0 LSB | 0.71 to 0.81 LSB | 0.65 to 0.76 LSB | 0.71 to 0.78 LSB |
+| SNDR after weight measurement, 49.8 kHz | 57 dB | 57.94 to 58.09 dB | 58.18 to 58.28 dB | 57.66 to 57.82 dB |
+| SNDR with nominal weights | none | 50.87 to 51.14 dB | 51.52 to 51.79 dB | 50.08 to 50.35 dB |
+| DNL, INL with nominal weights | none | 1.00, 2.51 to 2.77 LSB | 1.00, 2.26 to 2.47 LSB | 1.00, 2.78 to 3.02 LSB |
+| Weight estimate against the array's AC weights | 0.25 LSB (project) | 0.030 to 0.038 LSB | 0.026 to 0.057 LSB | 0.032 to 0.047 LSB |
+| Comparator offset at the samples | none | -1.75 to 4.40 mV | -1.85 to 4.13 mV | -1.94 to 7.29 mV |
+| SNDR with 750 uV comparator noise | below 57 dB (project) | 55.44 to 55.70 dB | 55.64 to 55.93 dB | 55.35 to 55.81 dB |
+| Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 1.00 to 1.12, 0.68 to 0.78 LSB | 1.00 to 1.18, 0.67 to 0.75 LSB | 1.00 to 1.19, 0.77 to 0.84 LSB |
+| Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 57.83 to 58.17, 50.62 to 51.65 dB | 58.07 to 58.30, 51.10 to 52.27 dB | 57.43 to 57.74, 50.04 to 50.83 dB |
+
+The corrected DNL misses its limit because of the drawn array, not the correction. Its LSB side
+is 8% heavy against C7 (C11 weighs 1.11 LSB), so the converter's finest step is wider than one
+LSB and about one code in nine gets no hits. On the schematic array the same bench gives 0.25 to
+0.37 LSB DNL and 60.1 to 60.7 dB at tt (doc/notes/model-linearity.md). The stretch SNDR of 60 dB is
+missed on the extracted array for the same reason. The kit's MIM mismatch is about 0.28% a unit,
+so the correction removes mainly the array's systematic error. A model run costs 36 to 55 CPU-s.
+
+The model's top nodes hold the extracted array's own capacitance (678 fF at tt). The comparator's
+input capacitance, the switch junctions and the top-level wire loads are not in it, so the model's
+reach is slightly wider than the circuit's.
+
+The plots below are from the tt run of mismatch sample 1 (scripts/plots.py).
+
+![DNL and INL](images/model_linearity.png)
+
+![Spectrum](images/model_spectrum.png)
+
+### 6.3 Logic
+
+The conversion control passes its self-checking bench around the model (`make logic-bench`,
+613 conversions in conversion mode, in test mode with every code, with TEST_EN and TEST_CAP
+changing mid-pair, RST_N during a conversion and CLK rising before a conversion ends) with no
+failure, and its reset test in Icarus leaves no output unknown on the RTL or the Yosys netlist.
+The kit's stock OpenROAD flow (`make flow`, 215 cells) routes it with no violation. Timed at the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, setup
+slack is 0.093 and 0.176 ns and hold slack 0.449 and 0.179 ns. The tightest setup path is DECP
+into a decision latch, with DECP settled 0.3 ns before BITCLK and held 0.3 ns after the latch's
+flag rises, as the decision-margin rows bound it. These are `signoff sim` runs of 2026-12-23.
+
+## 7. Layout
+
+The CDAC array is drawn in layout/cdac_array.tcl.
+
+![CDAC array](images/cdac_array.png)
+
+## 8. Blocks
 
 | Cell | Contents |
 |---|---|

@@ -54,9 +54,20 @@ switches, since no offset run of the comparator alone was made.
 
 ## Fix
 
-The model that the weight row compares against has to carry the
-offset of the same sample. The real-number model, which takes the
-comparator's offset and noise at each corner and sample, is still to be built
-(signoff/pending, model), and the weight row on samples stays on the pending
-list until then (weight_mismatch). The fitted offset now printed by the bench
-gives that model a check: its offset for a sample must match the fit.
+The weight bench now compares the transistors with the real-number model
+(model/ortolan_analog.sv) around the same logic, given the run's own unit
+capacitances reduced onto the four floating nodes and the comparator's offset
+at the corner. The model runs noiseless, as the transistor transient does, and
+the Python procedure stays beside it as a check (model_check_lsb).
+
+That offset comes from a run of the comparator alone. On a mismatch sample
+the kit draws each device's deviation in the order the netlist is read, so the
+comparator of that run is not the whole circuit's comparator, and its offset
+is a different draw. For sample 1 the comparator alone gives 1.455 mV (0.745
+LSB), inside the offsets fitted above. With that offset and the array of the
+model bench's own sample 1, also a separate draw, the model's four pairs gave
+191.625 LSB, the transistor figure of sample 1. That was a check of the path
+by hand, not a run of the sample. For sample 2 it gives -0.830 mV against a
+fit of +0.25 to +0.375 LSB. The whole-circuit samples were not run again with
+the model. The row on samples stays on the pending list (weight_mismatch)
+until the model can take the offset of the whole circuit's own comparator.
