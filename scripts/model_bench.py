@@ -40,8 +40,8 @@ RECORD = 4096
 SIGNAL_BIN = 2039
 
 # Bisection of the comparator offset
-OFFSET_RANGE = 10e-3
-OFFSET_STEPS = 10
+OFFSET_RANGE = 80e-3
+OFFSET_STEPS = 13
 DECISION_WINDOW = 1.3                  # of t_int after the clock edge, when XP - XN has its sign
 
 

@@ -47,3 +47,12 @@ codes, because they are missing in the analog transfer.
 With the comparator noise set to 750 uV (model_noise), SNDR falls to 55.35 to 55.93 dB at
 the three corners, below the specification's 57 dB. So the budget of 650 uV for the
 comparator binds, as design review rows 12 and 15 state.
+
+## Comparator offset range
+
+The first CI run with the planted comparator fault (input pair at a tenth of its
+width) stopped the model bench on 10 of 15 mismatch samples: the bisection for
+the comparator's offset searched only +-10 mV, and the narrow pair's offsets
+went beyond it, so the fault was not caught on the sndr row. The search now
+spans +-80 mV in 13 steps, the same 19.5 uV resolution. With the fault applied
+to a copy, the five tt samples then gave SNDR 56.38 to 56.63 dB, below 57 dB.
