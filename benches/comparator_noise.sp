@@ -34,7 +34,9 @@ BCOMMON common  0  v = 0.5*(v(txp) + v(txn))
 .options method=gear reltol=1e-4
 
 .control
-tran 10p 40n
+* 400 ns so that a slow pair is still timed (a pair at a tenth of its width takes
+* 230 ns at slow); the 0.1 ns step cap keeps the crossing as fine as before
+tran 10p 400n 0 0.1n
 let supply = v(vdd)[0]
 let half   = supply/2
 let third  = supply/3
