@@ -35,15 +35,17 @@
 * Supplies, references and inputs
 * ------------------------------------------------------------------------------
 
+* every source ramps from zero with the supply, so that the operating point
+* at t = 0 is all nodes at 0 V and the boot capacitors start empty
 vdd     vdd   0  pwl(0 0 200n {vdd})
-vrefp   refp  0  {vrefp}
+vrefp   refp  0  pwl(0 0 200n {vrefp})
 vrefn   refn  0  {vrefn}
-vcm     cms   0  {vcm}
+vcm     cms   0  pwl(0 0 200n {vcm})
 rrefp   refp  vrefp  20
 rrefn   refn  vrefn  20
 rcm     cms   vcm    20
-vsrcp   srcp  0  {vcm+vd/2}
-vsrcn   srcn  0  {vcm-vd/2}
+vsrcp   srcp  0  pwl(0 0 200n {vcm+vd/2})
+vsrcn   srcn  0  pwl(0 0 200n {vcm-vd/2})
 rinp    srcp  inp  500
 rinn    srcn  inn  500
 

@@ -13,11 +13,12 @@
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-* ramp from empty boot capacitors
+* every source ramps from zero with the supply, so that the operating point
+* at t = 0 is all nodes at 0 V and the boot capacitors start empty
 vdd     vdd   0  pwl(0 0 200n {vdd})
-vrefp   refp  0  {vrefp}
+vrefp   refp  0  pwl(0 0 200n {vrefp})
 vrefn   refn  0  {vrefn}
-vcm     cms   0  {vcm}
+vcm     cms   0  pwl(0 0 200n {vcm})
 rrefp   refp  vrefp  20
 rrefn   refn  vrefn  20
 rcm     cms   vcm    20
@@ -27,9 +28,9 @@ rcm     cms   vcm    20
 * ------------------------------------------------------------------------------
 
 * 2.0 Vpp differential at 50 kHz, overrange side at VDD
-vsrcp   srcp  0  sin({vcm} 0.5 50k 0 0 10)
-vsrcn   srcn  0  sin({vcm} -0.5 50k 0 0 10)
-vsrco   srco  0  {vdd}
+bsrcp   srcp  0  v = min(time/200n, 1) * ({vcm} + 0.5*sin(3.14159265e5*time + 0.174532925))
+bsrcn   srcn  0  v = min(time/200n, 1) * ({vcm} - 0.5*sin(3.14159265e5*time + 0.174532925))
+vsrco   srco  0  pwl(0 0 200n {vdd})
 rinp    srcp  inp  500
 rinn    srcn  inn  500
 rino    srco  ino  500
