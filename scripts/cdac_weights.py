@@ -1,5 +1,5 @@
 # ==============================================================================
-# cdac_weights.py - CDAC weights, plate parasitics and step shortfall
+# cdac_weights.py - CDAC weights, plate parasitics, shortfall and sweep error
 # ==============================================================================
 
 import os
@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sweep_error  # noqa: E402
 from weight_bench import body_of, run  # noqa: E402
 
 DECK       = Path(__file__).resolve().parent.parent / "benches" / "cdac_weights.sp"
@@ -87,6 +88,12 @@ def report(figures):
     if side:
         lines.append(f"worst step: side {side}, C{k}")
     lines.append(f"shortfall_lsb = {amount:.4f}")
+
+    # the conversion sees the mean of the two sides
+    differential = [(p + n) / 2 for p, n in zip(weights["p"], weights["n"])]
+    lines += [f"cdac_w{k} = {weight:.4f}" for k, weight in enumerate(differential, start=1)]
+    lines.append(f"weight_error_lsb = {sweep_error.weight_error(differential):.4f}")
+    lines.append(f"sweep_error_lsb = {sweep_error.code_error(differential):.4f}")
     return lines
 
 

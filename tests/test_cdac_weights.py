@@ -1,10 +1,11 @@
 # ==============================================================================
-# test_cdac_weights.py - step shortfall and figures of the CDAC bench
+# test_cdac_weights.py - shortfall, sweep error and figures of the CDAC bench
 # ==============================================================================
 
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -12,6 +13,7 @@ import cdac_weights
 
 NOMINAL = [192, 112, 64, 48, 32, 32, 16, 8, 4, 2, 1]
 SCRIPT  = cdac_weights.__file__
+CASES   = Path(__file__).resolve().parent / "cases"
 
 
 def log_text(weights_p, weights_n, top=(2.0, 2.5), lsb=(0.8, 0.9)):
@@ -75,6 +77,29 @@ def test_report_gives_weights_worst_shares_and_shortfall():
     assert figure(lines, "lsb_parasitic_pct") == pytest.approx(0.9)
     assert figure(lines, "shortfall_lsb") == pytest.approx(0.2)
     assert "worst step: side n, C11" in lines
+
+
+def test_report_converts_on_the_mean_of_the_sides():
+    heavy_c7 = NOMINAL[:6] + [18] + NOMINAL[7:]
+    lines = cdac_weights.report(cdac_weights.read_figures(log_text(heavy_c7, NOMINAL)))
+    assert figure(lines, "cdac_w7") == pytest.approx(17.0)
+    assert figure(lines, "cdac_w1") == pytest.approx(192.0)
+    assert figure(lines, "sweep_error_lsb") == pytest.approx(1.5, abs=0.1)
+    assert figure(lines, "weight_error_lsb") > 0.9
+
+
+def test_deck_log_of_the_drawn_array():
+    # the deck's own log on the extracted array at tt, where both sides read the same
+    lines = cdac_weights.report(cdac_weights.read_figures((CASES / "cdac_weights_tt.log").read_text()))
+    assert figure(lines, "cdac_w1") == pytest.approx(186.867)
+    assert figure(lines, "cdac_w11") == pytest.approx(0.9771, abs=1e-4)
+    assert figure(lines, "weight_error_lsb") == pytest.approx(0.018, abs=0.002)
+    assert figure(lines, "sweep_error_lsb") == pytest.approx(0.56, abs=0.02)
+
+
+def test_garbled_deck_log_fails():
+    with pytest.raises(ValueError, match="weight_n9"):
+        cdac_weights.report(cdac_weights.read_figures((CASES / "cdac_weights_garbled.log").read_text()))
 
 
 def test_missing_weight_fails():
