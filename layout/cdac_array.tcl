@@ -9,9 +9,14 @@
 # A Metal5 fence on VSS stands in every gap between two columns, so that no
 # bottom-plate track shows through a gap to the straps above and every unit
 # sees the same plates beside it.
+#
+# The LSB rows stand one pitch and 1.0 um further off the MSB rows, so that
+# their TopMetal1 plates face the TOPP plates from 8.2 um, past the 8 um side
+# halo of the kit's extraction. Nearer, each gap coupled LSBP to TOPP by
+# 0.55 fF, a fixed part of Ca that moved the LSB side with the MIM corner.
 set pitch      5.6
 set row_pitch  5.2
-set lsb_gap    5.2
+set lsb_gap    6.2
 set inner      13.0
 set ring_gap   7.0
 set ring_space 2.5
@@ -28,10 +33,10 @@ set patch      1.6
 # a fifth track gives the nearest one to its largest capacitor.
 set tracks     {-2.25 2.25 -1.74 1.74 -1.23 1.23}
 
-# Ca is drawn 1 fF under 16/15 Cu, a value set on the extraction, whose strays
-# between LSBP and TOPP act as part of Ca. It sits inward of column 7 on row 3,
-# between the spine and the inner fence.
-set ca_side    3.63
+# Ca is set on the extraction, so that the LSB side holds 15 of the 511 LSB at
+# tt. It sits inward of column 7 on row 3, between the spine and the inner
+# fence.
+set ca_side    3.73
 set ca_u       7.3
 
 # ------------------------------------------------------------------------------

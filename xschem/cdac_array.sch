@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cdac_array - both CDAC sides, split array} -400 -600 0 0 0.4 0.4 {}
-T {Cu 3.6 um square: 20.0 fF. Ca 3.63 um square: 16/15 Cu less 1 fF, set on the extracted layout. Dummy bottom at VCM.} -400 -560 0 0 0.3 0.3 {}
+T {Cu 3.6 um square: 20.0 fF. Ca 3.73 um square: 21.5 fF, set on the extracted layout. Dummy bottom at VCM.} -400 -560 0 0 0.3 0.3 {}
 T {Instance arrays with m=1: every unit is its own cap_cmim in the netlist and draws its own mismatch.} -400 -530 0 0 0.3 0.3 {}
 T {Wire loads come from the extracted layout. VSS holds the ring of shorted dummies.} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -370 0 0 {name=p1 lab=TOPP}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 680 530 0 0 {name=l22 sig_type=std_logic lab=BP11}
 C {sg13g2_pr/cap_cmim.sym} 840 500 0 0 {name=CPDUMMY model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 470 0 0 {name=l23 sig_type=std_logic lab=LSBP}
 C {lab_pin.sym} 840 530 0 0 {name=l24 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CPBRIDGE model=cap_cmim w=3.63e-6 l=3.63e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CPBRIDGE model=cap_cmim w=3.73e-6 l=3.73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 0 {name=l25 sig_type=std_logic lab=LSBP}
 C {lab_pin.sym} 1000 530 0 0 {name=l26 sig_type=std_logic lab=TOPP}
 T {Side N: MSB groups C1 to C7 on TOPN} 150 1020 0 0 0.3 0.3 {}
@@ -115,6 +115,6 @@ C {lab_pin.sym} 680 1530 0 0 {name=l74 sig_type=std_logic lab=BN11}
 C {sg13g2_pr/cap_cmim.sym} 840 1500 0 0 {name=CNDUMMY model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1470 0 0 {name=l75 sig_type=std_logic lab=LSBN}
 C {lab_pin.sym} 840 1530 0 0 {name=l76 sig_type=std_logic lab=VCM}
-C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=CNBRIDGE model=cap_cmim w=3.63e-6 l=3.63e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1500 0 0 {name=CNBRIDGE model=cap_cmim w=3.73e-6 l=3.73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1470 0 0 {name=l77 sig_type=std_logic lab=LSBN}
 C {lab_pin.sym} 1000 1530 0 0 {name=l78 sig_type=std_logic lab=TOPN}

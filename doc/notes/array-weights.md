@@ -11,11 +11,12 @@ weights. On the LSB side every weight follows the share of Ca in the LSB node, a
 between LSBP and TOPP acts as part of Ca.
 
 The array is drawn by layout/cdac_array.tcl. Each side holds 8 columns on a 5.6 um pitch and
-6 rows on a 5.2 um pitch, with the two LSB rows one pitch further from the MSB rows. A Metal5 fence on VSS, 0.24 um wide, stands in every gap between two
-columns and beside the first and last column, and is joined to the dummy ring above and below.
+6 rows on a 5.2 um pitch, with the two LSB rows 6.2 um further from the MSB rows (section 7).
+A Metal5 fence on VSS, 0.24 um wide, stands in every gap between two columns and beside the
+first and last column, and is joined to the dummy ring above and below.
 The straps are 1.64 um wide (the TopMetal1 minimum), and each row's Metal4 tracks lie 1.74 um
 and 2.25 um from the row's centre, outside the straps' shadow. A row with a fifth net puts it
-1.23 um from the centre and gives that track to its largest capacitor. Ca (3.63 um square) sits
+1.23 um from the centre and gives that track to its largest capacitor. Ca (3.73 um square) sits
 inward of column 7 on row 3, between the TOPP spine and the inner fence. Its bottom plate reaches
 the spine through a Metal5 tab and a TopVia1 cut, and row 3's strap runs on to its top plate. The
 site that Ca held before (row 4, column 0) holds V, a dummy with both plates on VSS.
@@ -160,9 +161,115 @@ In 13 of the 15 model samples the corrected DNL, INL and SNDR equal those with n
 In two samples at fast the corrected DNL is 1.00 LSB while the DNL with nominal weights is 0.39
 and 0.32 LSB. The top capacitance of the model is 672 fF at tt.
 
-## 7. Open items
+## 7. LSB side over the corners
+
+The LSB side's share is the sum of cdac_w8 to cdac_w11 with the eleven weights scaled to 511 LSB,
+against 15 LSB. On the drawing of section 3 it moved by 0.84% between the slow and fast corners,
+because the extraction held 1.75 fF between LSBP and TOPP beside Ca. That capacitance is wiring,
+so it does not follow the MIM corner as Ca does. Its parts were found on a copy of the drawing in
+which the straps of rows 1 and 4 were cut from the spine and Ca's Metal5 tab lost its TopVia1 cut,
+each piece under its own label, flattened and extracted with the commands that signoff uses. The
+table below gives them for side P. The bottom plates of C8 to C11 held 0.054 fF to TOPP together.
+
+| Part of TOPP | Coupling to LSBP (fF) |
+|---|---|
+| Row 1, strap and units | 0.55 |
+| Row 4, strap and units | 0.54 |
+| Ca's bottom plate and tab | 0.33 |
+| Spine, rows 0 and 5 | 0.33 |
+
+The row parts couple the TopMetal1 plates of the units in rows 1 and 4 to those of rows 2 and 3,
+7.2 um away. The kit's extraction rules count side coupling up to 8 um (sidehalo), and the two
+parts were 0.50 and 0.44 fF with the LSB rows 5.9 um further off and zero with them 6.0 um further
+off. The LSB rows now stand 6.2 um further off, which puts 8.2 um between the plates and adds
+2.0 um to the cell's height. Ca was then set to 3.73 um, which centres the share at tt.
+
+The other two parts were kept. The LSB node carries a fixed capacitance of its own, that is the
+plates' perimeter terms, the wiring of C8 to C11 and 5.6 fF to VSS and the substrate. It lightens
+the LSB side at fast, where the MIM area capacitance is smallest, and a fixed part of the bridge
+of about the same share balances it. On the new extraction, with the netlist's coupling between
+LSBP and TOPP set to zero the share moved by 0.65% between slow and fast, and with 0.35 fF, about
+Ca's own part, it moved by 0.38%. With the 0.68 fF that remains it moves by 0.12%.
+
+The table below compares the share and the array's figures before and after. Before is
+`signoff sim signoff/cdac_array.toml cdac_weights --corner tt,slow,fast` of 2026-12-24 on the
+drawing of commit ea2ac1c, and after is the same command on the new drawing.
+
+| Figure | Before (tt, slow, fast) | After (tt, slow, fast) |
+|---|---|---|
+| LSB-side share | +0.18%, -0.20%, +0.64% | -0.06%, 0.00%, -0.12% |
+| Coupling between LSBP and TOPP besides Ca (fF) | 1.75 | 0.68 |
+| Bridge with its strays (Cu) | 1.080, 1.074, 1.086 | 1.082, 1.081, 1.083 |
+| weight_error_lsb | 0.018, 0.020, 0.048 | 0.018, 0.017, 0.020 |
+| sweep_error_lsb | 0.561, 0.560, 0.633 | 0.541, 0.538, 0.552 |
+| shortfall_lsb | 0.000, 0.013, 0.000 | 0.000, 0.000, 0.000 |
+| Top-plate parasitic (fF, share of C_T) | 16.17, 2.47%, 2.25%, 2.73% | 17.58, 2.68%, 2.45%, 2.97% |
+| LSB-node parasitic (fF, share of 16 Cu) | 4.47, 1.37%, 1.25%, 1.51% | 5.57, 1.70%, 1.55%, 1.88% |
+| Cell | 147.5 um by 58.6 um, 8,643.5 um2 | 147.5 um by 60.6 um, 8,938.5 um2 |
+
+The field that the rows' plates sent to the LSB rows now ends mostly on the substrate, so the
+top-plate parasitic grew by 1.4 fF and is 0.2 fF under 3% of C_T at fast. The coupling that the
+plates keep beyond 8 um is not in these figures.
+
+The new weights are given in the table below in LSB, from the same run.
+
+| Weight | Nominal | tt | slow | fast |
+|---|---|---|---|---|
+| cdac_w1 | 192 | 186.441 | 186.907 | 185.881 |
+| cdac_w2 | 112 | 108.764 | 109.035 | 108.437 |
+| cdac_w3 | 64 | 62.168 | 62.321 | 61.983 |
+| cdac_w4 | 48 | 46.618 | 46.734 | 46.479 |
+| cdac_w5 | 32 | 31.077 | 31.154 | 30.984 |
+| cdac_w6 | 32 | 31.075 | 31.152 | 30.982 |
+| cdac_w7 | 16 | 15.546 | 15.584 | 15.501 |
+| cdac_w8 | 8 | 7.760 | 7.784 | 7.731 |
+| cdac_w9 | 4 | 3.886 | 3.897 | 3.872 |
+| cdac_w10 | 2 | 1.940 | 1.946 | 1.933 |
+| cdac_w11 | 1 | 0.973 | 0.975 | 0.969 |
+
+`signoff run signoff/cdac_array.toml` on the new drawing ended with `SIGNOFF PASS cdac_array:
+6 passed; not applicable: lef, rebuilt, goals`. The planted fault was caught by spec:shortfall
+with 0.95 to 0.96 LSB.
+
+The model was run by `signoff sim signoff/ortolan.toml model --corner tt,slow,fast --samples 5`
+on the new drawing after `make all`. The table below gives each sample's figures, with the DNL of
+the same ramp reconstructed with nominal weights beside the corrected one.
+
+| Corner | Sample | Corrected DNL (LSB) | DNL, nominal weights (LSB) | Corrected INL (LSB) | SNDR (dB) |
+|---|---|---|---|---|---|
+| tt | 1 | 0.29 | 0.29 | 0.30 | 60.61 |
+| tt | 2 | 0.42 | 0.42 | 0.52 | 59.70 |
+| tt | 3 | 1.03 | 0.35 | 0.75 | 59.28 |
+| tt | 4 | 0.45 | 0.45 | 0.38 | 60.49 |
+| tt | 5 | 0.32 | 0.32 | 0.47 | 60.11 |
+| slow | 1 | 0.26 | 0.26 | 0.32 | 60.82 |
+| slow | 2 | 0.38 | 0.38 | 0.56 | 60.00 |
+| slow | 3 | 1.00 | 0.35 | 0.67 | 59.84 |
+| slow | 4 | 0.41 | 0.41 | 0.31 | 60.84 |
+| slow | 5 | 1.09 | 0.23 | 0.85 | 60.19 |
+| fast | 1 | 0.23 | 0.23 | 0.32 | 60.25 |
+| fast | 2 | 1.13 | 0.39 | 0.80 | 59.28 |
+| fast | 3 | 1.07 | 0.45 | 0.69 | 59.52 |
+| fast | 4 | 0.32 | 0.32 | 0.34 | 60.19 |
+| fast | 5 | 0.35 | 0.35 | 0.42 | 59.80 |
+
+The corrected DNL misses the 0.7 LSB limit in five samples, at every corner, although the LSB
+side no longer moves. The ramps of every sample were reconstructed again with the run's drawn
+weights (drawn_cK_lsb) in place of the measured ones, through scripts/linearity.py. The drawn
+weights give the DNL of nominal weights in every sample. The corrected DNL misses in exactly the
+samples where the measured weights move the value of some conversion of the ramp by more than
+half an LSB from its value with nominal weights (0.53 to 0.57 LSB, against 0.21 to 0.49 LSB in
+the other ten). A code boundary lies half an LSB from each nominal value, so there some levels
+cross into the next code while their neighbours do not, and each missing code has a doubled code
+two to eight codes away. The fast run of section 6 shows the same, with 0.54 and 0.61 LSB in its two missing
+samples. The misses therefore follow the errors of the weight estimate on top of the kit's
+mismatch, and the array's LSB-side share was not their cause.
+
+## 8. Open items
 
 - The settling deck at slow stops after its measures on the redrawn array, as above.
 - The whole-circuit conversion and weight benches were not run on the redrawn array.
-- Two of five model samples at fast miss the corrected DNL limit. The cause was not traced.
+- Five of the fifteen model samples miss the corrected DNL limit, through the errors of the
+  measured weights (section 7).
 - Mismatch was not simulated in the array's own configuration.
+- The benches of section 6 other than the model were not run on the drawing of section 7.
