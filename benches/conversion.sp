@@ -120,6 +120,8 @@ option numdgt=9
 save v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 tran 1n 9.5u
 wrdata conversion.dat v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+* ngspice times its analysis on the wall clock, so the CPU time is read from /proc
+shell sh $ROOT/scripts/ngspice_cpu.sh ngspice_cpu.txt
 rusage time
 .endc
 .end

@@ -66,8 +66,17 @@ def power(wave, records):
     return split
 
 
-def cpu_seconds(log):
-    """ngspice's own analysis time (getrusage, user plus system) from its log."""
+def cpu_seconds(folder):
+    """User plus system seconds of the ngspice run, as scripts/ngspice_cpu.sh wrote them."""
+    path = Path(folder) / "ngspice_cpu.txt"
+    words = path.read_text().split()
+    if len(words) != 2 or not all(word.isdigit() for word in words) or int(words[1]) == 0:
+        raise ValueError(f"{path}: expected clock ticks and ticks a second, got {words}")
+    return int(words[0]) / int(words[1])
+
+
+def analysis_seconds(log):
+    """ngspice's own analysis time from its log, which this build measures on the wall clock."""
     found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
     if not found:
         raise ValueError(f"{log}: no analysis time")
@@ -128,7 +137,8 @@ def main(folder):
     for name, watts in split.items():
         print(f"power_{name}_uw = {watts * 1e6:.4f}")
     print(f"power_uw = {sum(split.values()) * 1e6:.4f}")
-    print(f"cpu_s = {cpu_seconds(Path(folder) / 'run.log'):.1f}")
+    print(f"cpu_s = {cpu_seconds(folder):.1f}")
+    print(f"analysis_wall_s = {analysis_seconds(Path(folder) / 'run.log'):.1f}")
 
 
 if __name__ == "__main__":

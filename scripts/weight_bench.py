@@ -119,6 +119,8 @@ def body_of(deck):
             continue
         if match:
             line = f".include {(deck.parent / match[2]).resolve()}"
+        # signoff fills in $ROOT for its own decks; these decks run outside it
+        line = line.replace("$ROOT", str(ROOT))
         if line.strip().lower() != ".end":
             lines.append(line)
     return "\n".join(lines)
@@ -382,7 +384,8 @@ def main():
         print(f"msb_model_lsb = {model_msb_value:.4f}")
         print(f"msb_procedure_lsb = {model_msb(weights):.4f}")
         print(f"msb_error_lsb = {abs(transistor_msb - model_msb_value):.4f}")
-    print(f"cpu_s = {conversion_post.cpu_seconds(folder / 'weight_tran.log'):.1f}")
+    print(f"cpu_s = {conversion_post.cpu_seconds(folder):.1f}")
+    print(f"analysis_wall_s = {conversion_post.analysis_seconds(folder / 'weight_tran.log'):.1f}")
 
 
 if __name__ == "__main__":

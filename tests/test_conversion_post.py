@@ -17,9 +17,10 @@ INPUTS = [0.0007, 0.93, -0.93, 0.66, -0.66, 0.40, -0.40, 0.13, -0.13]
 STATIC_AMPS = 1e-6
 CHARGE = 10e-12
 LOG = "No. of Data Rows : 12000\nTotal analysis time (seconds) = 612.25\n"
+CPU = "30211 100\n"
 
 
-def make_wave(folder, bump_lsb=0.0, drop_done=None, columns=None, early=False, log=LOG):
+def make_wave(folder, bump_lsb=0.0, drop_done=None, columns=None, early=False, log=LOG, cpu=CPU):
     """Nine conversions of an ideal converter; the fifth code is moved by bump_lsb."""
     time = np.arange(0, FIRST_FALL + 8 * PERIOD + 1.6e-6, STEP)
     falls = [FIRST_FALL + n * PERIOD for n in range(9)]
@@ -53,6 +54,8 @@ def make_wave(folder, bump_lsb=0.0, drop_done=None, columns=None, early=False, l
         table["v(done)"] = VDD * done
     if log is not None:
         (folder / "run.log").write_text(log)
+    if cpu is not None:
+        (folder / "ngspice_cpu.txt").write_text(cpu)
     names = columns or list(table)
     np.savetxt(folder / "conversion.dat", np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
 
@@ -69,7 +72,8 @@ def test_ideal_codes_and_power(tmp_path, capsys):
     assert found["code_error_lsb"] < 0.6
     assert found["conversion_ns"] == pytest.approx(500, abs=2)
     assert found["early_done"] == 0
-    assert found["cpu_s"] == pytest.approx(612.2, abs=0.1)
+    assert found["cpu_s"] == pytest.approx(302.1, abs=0.01)
+    assert found["analysis_wall_s"] == pytest.approx(612.2, abs=0.1)
     assert found["code1_lsb"] == pytest.approx(0.93 / sar.LSB, abs=0.5)
     assert found["code2_lsb"] == pytest.approx(-0.93 / sar.LSB, abs=0.5)
     static = VDD * STATIC_AMPS
@@ -109,8 +113,21 @@ def test_done_before_the_first_sample_is_counted(tmp_path, capsys):
     assert figures(capsys)["early_done"] == 1
 
 
-def test_missing_cpu_time_fails(tmp_path):
+def test_missing_analysis_time_fails(tmp_path):
     make_wave(tmp_path, log="No. of Data Rows : 12000\n")
+    with pytest.raises(ValueError):
+        conversion_post.main(tmp_path)
+
+
+def test_missing_cpu_file_fails(tmp_path):
+    make_wave(tmp_path, cpu=None)
+    with pytest.raises(FileNotFoundError):
+        conversion_post.main(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "30211\n", "30211 0\n", "3.5e4 100\n", "30211 100 7\n"])
+def test_garbled_cpu_file_fails(tmp_path, text):
+    make_wave(tmp_path, cpu=text)
     with pytest.raises(ValueError):
         conversion_post.main(tmp_path)
 

@@ -211,3 +211,46 @@ conversion times moved by at most 0.6 ns and the power by at most 0.05%
 0.0648 and VCM 0.0061 uW). The
 weight runs gave every test-mode half bit for bit as before. The deck now
 holds 0.2 GHz, and its steps through a conversion stay below about 0.42 ns.
+
+## Random held inputs
+
+`make random-inputs` writes five copies of the conversion deck, each with
+eight held inputs drawn uniformly within +-0.93 V from a fixed seed
+(scripts/random_inputs.py, seeds 1 to 5), and runs them at tt, slow and fast.
+On commit ea2ac1c (redrawn array, 0.2 GHz limit keyed on CONV_EN) the runs
+gave:
+
+| Set | tt | fast |
+|---|---|---|
+| 1 | stop at 6.81932 us | 0.500 LSB |
+| 2 | stop at 7.8345 us | 0.330 LSB |
+| 3 | stop at 7.70696 us | 0.477 LSB |
+| 4 | 0.353 LSB | 0.266 LSB |
+| 5 | 0.378 LSB | stop at 3.77134 us |
+
+The figure is the code error of a completed run. The slow runs were stopped
+by hand to free the machine and are not recorded. So four of ten runs stop:
+the 0.2 GHz limit holds only for the bench's own inputs.
+
+A run of set 1 at tt with the comparator's nodes saved shows where. The stop
+comes in the eighth bit cycle of the seventh conversion, with CLKC high, XP
+at 0.37 V and XN at 0.12 V. The truncation test had let the steps grow from
+0.11 ns to 0.32 ns as the regeneration sped up, and the next step held the
+latch firing and DECP rising into the twelve decision latches. This is the
+runaway traced above, reached with steps inside the 0.42 ns that the limit
+allows.
+
+The limit is therefore needed while the comparator evaluates. Runs of the
+set that the review found stopping (+0.71, -0.29, +0.05, -0.86, +0.83,
+-0.55, +0.37, -0.07 V, each plus 0.21 LSB, tt, extracted array of 530b7af),
+each on a loaded machine, so the point counts compare and the seconds do not:
+
+| Step policy | End | Accepted points | Rejected points |
+|---|---|---|---|
+| 0.2 GHz keyed on CONV_EN (committed) | 9.5 us | 35,832 | 13,048 |
+| 0.8 GHz keyed on CLKC only | 9.5 us | 47,308 | 17,640 |
+| 0.2 GHz on CONV_EN, 10 ns idle steps, 0.2 GHz for 30 ns after each CLK edge and through start-up | 9.5 us | 33,201 | 14,679 |
+
+On this machine that set completed with the committed limit, with the codes
+the review gave (380.5, -153.5, 26.5, -461.5, 444.5, -296.5, 200.5 and
+-38.5 LSB, 2.09 LSB on the earlier array). Its stop is not repeated here.

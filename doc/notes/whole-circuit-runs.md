@@ -98,3 +98,14 @@ Where the 1,500 s could still come from, with the slow conversion at 2,451 CPU-s
 
 The rows therefore stay pending. They are not marked out of reach until those
 two measures are tried.
+
+## CPU seconds were wall-clock seconds
+
+The cpu_s figures above came from ngspice's 'Total analysis time', which this
+build of ngspice measures on the wall clock: ten copies of a short deck run
+side by side on the eight cores each reported about 14 s, while their user
+plus system time was about 6 s. Every cpu_s figure of a loaded machine
+above is therefore high by the load. The conversion and weight benches now
+take the user plus system time of the ngspice process from /proc
+(scripts/ngspice_cpu.sh, called from the deck) and print ngspice's own
+figure beside it as analysis_wall_s.
