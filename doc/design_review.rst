@@ -12,8 +12,9 @@ ortolan-sar design review
 The plan was reviewed before design work by reading and arithmetic only.
 Rows 1 to 24 are the findings of that review. Rows R2-1 to R2-3 come from a
 second reading of the plan and the specification. Rows 25 to 32 come from the
-review of the first whole circuit, and rows 33 to 37 from a reading of the
-plan as revised for them. The table gives each
+review of the first whole circuit, rows 33 to 37 from a reading of the
+plan as revised for them, and rows 38 to 44 from the review of the corners
+and of the drawn array. The table gives each
 failing case, its severity, the fix taken in the design (or the reason for
 none) and the test or run that covers it. A run named as pending is listed
 in signoff/pending with its reason.
@@ -327,4 +328,62 @@ digitise its weight.
      - moderate
      - Code 12 in the port table and the datasheet.
      - Weight bench uses code 12.
-
+   * - 38
+     - Decision released before it is stored in the revised loop: DECP held
+       0.19 ns after made_q[k] when CLKC drops as BITCLK rises, and
+       comparator_loop captured the decision in a flip-flop where the logic
+       has a sg13g2_dllrq_1 latch
+     - serious
+     - CLKC is to fall only once a replica of the cycle flag's register has
+       taken BITCLK and the delay chain has carried its stop edge, with
+       comparator_loop storing each decision in the logic's own latch cell.
+     - Pending (signoff/pending): the rebuilt loop is not yet in the design.
+   * - 39
+     - Settling delay lost in the revised loop: a stateless chain swallows or
+       passes on a short BITCLK pulse
+     - serious
+     - A register set by BITCLK is to start the inverter chain, and the
+       chain's output to clear it, so one pulse of any width gives one whole
+       delay.
+     - Pending (signoff/pending), as row 38.
+   * - 40
+     - CPU budget rests on old figures
+     - serious
+     - The whole-circuit benches now read user plus system time from /proc;
+       ngspice's own analysis time is wall-clock time in this build and
+       inflated every figure taken on a loaded machine. Idle steps of 10 ns
+       with the limit held at each CLK edge were tried and cut 7% of the
+       accepted points; they are not in the benches yet.
+     - cpu_s at every corner in CI (conversion_cpu and weight_cpu, pending);
+       doc/notes/whole-circuit-runs.md and doc/notes/timestep-stops.md.
+   * - 41
+     - Low-range power target inconsistent with the power split
+     - minor
+     - Not built yet: the 10 kS/s range comes after the whole-circuit repairs.
+     - Pending (signoff/pending).
+   * - 42
+     - DOUT is not held through tracking
+     - minor
+     - DOUT and TEST_SIGN are stated valid from DONE rising until CLK rises,
+       in the pin and timing tables of the datasheet.
+     - The logic bench checks DOUT and TEST_SIGN against the model 1 ns after
+       DONE and before CLK rises, and fails on any change between.
+   * - 43
+     - The conversion row holds only on the bench's inputs: the drawn array's
+       LSB side 8.4% heavy and C3 0.65 LSB heavy
+     - serious
+     - Array redrawn: Ca inward with its bottom plate on the spine, VSS fences
+       between columns, tracks outside the straps' shadow, the LSB rows moved
+       clear of the top-plate units, Ca drawn at 3.73 um.
+     - cdac_weights (configuration cdac_array, project row sweep_error):
+       0.541, 0.538 and 0.552 LSB at tt, slow and fast against 1.5, weights
+       within 0.02 LSB of nominal (doc/notes/array-weights.md). Random input
+       sets at tt and fast: 0.27 to 0.50 LSB where the run completed.
+   * - 44
+     - Runs that stop on other inputs
+     - serious
+     - The stop falls inside a comparator regeneration whose steps grow past
+       0.3 ns; a step limit keyed on the comparator's evaluation is being
+       tried.
+     - make random-inputs: four of ten runs at tt and fast stopped with the
+       0.2 GHz limit (doc/notes/timestep-stops.md). Pending.
