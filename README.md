@@ -40,17 +40,18 @@ not met.
 | power at 100 kS/s | 15 uW | 1.866 uW at tt (VDD 1.795, VREFP 0.065, VCM 0.006) | met |
 | weight, C1 on transistors against the model | 0.5 LSB | 0.000 at tt (`signoff sim` of 2026-12-23); 0.125, 0.000 at slow and fast against the earlier Python procedure (CI of 3698f1d) | met |
 | weight on four mismatch samples at tt (benches/mismatch.toml, outside CI) | 0.5 LSB | 0.875, 0.375, 0.250, 0.625 LSB against the earlier Python procedure | not met (doc/notes/weight-mismatch.md) |
-| shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.076, 0.070, 0.083 LSB | met |
+| shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.000, 0.000, 0.000 LSB | met |
+| sweep_error, ideal conversion on the extracted array's weights with nominal reconstruction (cdac_array, project) | 1.5 LSB | 0.541, 0.538, 0.552 LSB | met |
 | settling at slow | 0.5 LSB | 0.0080 LSB | met |
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.263 LSB | met |
 | tracking, 50 kHz full-scale sine | 0.5 LSB | 0.032, 0.078, 0.080 LSB | met |
 | comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
-| calibrated_dnl (model) | 0.7 LSB | 1.00 to 1.09, 1.00, 1.00 to 1.19 LSB | not met: the drawn LSB side is 8% heavy (doc/notes/model-linearity.md) |
-| calibrated_inl (model) | 1.0 LSB | 0.71 to 0.81, 0.65 to 0.76, 0.71 to 0.78 LSB | met |
-| sndr after weight measurement (model), with nominal weights beside it | 57 dB | 57.94 to 58.09, 58.18 to 58.28, 57.66 to 57.82 dB (nominal weights 50.1 to 51.8 dB) | met |
-| sndr_stretch (model) | 60 dB | as sndr | not met (stretch) |
+| calibrated_dnl (model, redrawn array) | 0.7 LSB | 0.29 to 1.03, 0.26 to 1.09, 0.23 to 1.13 LSB | not met in 5 of 15 runs: the weight estimate moves levels past half an LSB (doc/notes/array-weights.md) |
+| calibrated_inl (model, redrawn array) | 1.0 LSB | 0.30 to 0.75, 0.31 to 0.85, 0.32 to 0.80 LSB | met |
+| sndr after weight measurement (model, redrawn array) | 57 dB | 59.28 to 60.61, 59.84 to 60.84, 59.28 to 60.25 dB | met |
+| sndr_stretch (model) | 60 dB | as sndr | not met in 6 of 15 runs (stretch) |
 | noise_budget, model SNDR with 750 uV comparator noise (project) | below 57 dB | 55.44 to 55.70, 55.64 to 55.93, 55.35 to 55.81 dB | met |
-| wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt) | 0.7 LSB, 1.0 LSB, 57 dB | 1.00 to 1.12 LSB, 0.68 to 0.78 LSB, 57.83 to 58.17 dB | DNL not met, as calibrated_dnl |
+| wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt, redrawn array) | 0.7 LSB, 1.0 LSB, 57 dB | 0.83 to 1.12 LSB, 0.58 to 0.75 LSB, 58.34 to 59.07 dB | DNL not met, as calibrated_dnl |
 | model_weight_error, estimate against the array's AC weights (project) | 0.25 LSB | 0.030 to 0.038, 0.026 to 0.057, 0.032 to 0.047 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0 failures, 0 unknowns | 0 failures in 613 conversions, 0 unknowns on RTL and netlist | met |
 | flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.093 and 0.176 ns, hold 0.449 and 0.179 ns, 0 violations | met |

@@ -40,7 +40,7 @@ The macro's pins are listed below. Digital pins are 1.2 V CMOS.
 | RST_N | in | asynchronous reset, active low |
 | TEST_EN | in | weight-measurement mode, taken at the rising CLK edge that starts a pair |
 | TEST_CAP[3:0] | in | capacitor measured in the test mode (table below), taken with TEST_EN |
-| DOUT[11:0] | out | decisions of the last conversion, DOUT[11] first |
+| DOUT[11:0] | out | decisions of the last conversion, DOUT[11] first, valid from DONE rising until CLK rises |
 | DONE | out | rises after the twelfth decision is stored, falls after CLK rises |
 | TEST_SIGN | out | half of the pair that DOUT belongs to, 0 for the positive half and 1 for the negative half |
 
@@ -69,6 +69,7 @@ whole-circuit conversion bench (schematic blocks with the extracted array).
 | TEST_EN, TEST_CAP set-up to rising CLK | 100 | | | ns |
 | TEST_EN, TEST_CAP hold after rising CLK | 0 | | | ns |
 | CLK low after VDD is up, before the first sample | 300 | | | ns |
+| DOUT, TEST_SIGN valid | from DONE rising | | to CLK rising | |
 
 The sequence is the same at lower rates, but the 10 kS/s range with CLK high for up to 50 us
 is not characterised yet.
@@ -76,7 +77,9 @@ is not characterised yet.
 DOUT and TEST_SIGN are valid from the rising edge of DONE until CLK rises. DOUT reads zero 0.3
 to 0.6 ns after CLK rises, so a host latches DOUT on the rising edge of DONE or at any time
 before CLK rises. TEST_SIGN changes only when a new conversion's last decision is stored, just
-before DONE rises, and never while DONE is high.
+before DONE rises, and never while DONE is high. The logic bench checks DOUT and TEST_SIGN
+against the model 1 ns after DONE rises and just before CLK rises, and fails on any change of
+either between the two.
 
 ```
            track          sample                                             track
@@ -198,7 +201,8 @@ open are listed in signoff/pending with their reasons.
 | Power at 100 kS/s | none | slow, fast | 1.3975 uW, 3.7605 uW (hand runs of the sign-off decks, doc/notes/timestep-stops.md) | conversion |
 | C1 weight, transistors against the model | 0.5 LSB | tt | 190.875 against 190.875 LSB (model, `signoff sim` of 2026-12-23, 2,401 CPU-s) | weight |
 | C1 weight, transistors against the earlier Python procedure | 0.5 LSB | slow, fast | 191.375 against 191.250, 190.750 against 190.750 LSB (CI of 3698f1d) | weight |
-| LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.076, 0.070, 0.083 LSB | cdac_weights |
+| LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.000, 0.000, 0.000 LSB | cdac_weights |
+| Code error of an ideal conversion on the extracted weights, +-0.93 V sweep, nominal reconstruction after best fit | 1.5 LSB (project) | tt, slow, fast | 0.541, 0.538, 0.552 LSB | cdac_weights |
 | MSB settling within the loop delay | 0.5 LSB | slow | 0.0080 LSB | settling |
 | Top-plate droop from the sampling edge through a conversion | 0.5 LSB | fast | 0.263 LSB | droop |
 | Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.032, 0.078, 0.080 LSB | tracking |
@@ -210,7 +214,7 @@ open are listed in signoff/pending with their reasons.
 | VREFP current, UP and DN both high | 10 nA | tt, slow, fast | 0.00013, 0.000015, 0.0035 nA | switch |
 
 The comparator and the loop draw about 437 fJ and 327 fJ a cycle at tt (comparator_loop bench),
-about 0.9 uW together at 100 kS/s. The C1 weight on the extracted array is 185.9 LSB at tt
+about 0.9 uW together at 100 kS/s. The C1 weight on the extracted array is 186.4 LSB at tt
 (cdac_weights), against the nominal 192 LSB, because the array's wiring adds to C_T (its top-plate
 parasitic alone is 2.4% of C_T at tt). The weight row reconstructs with nominal weights, as a tester
 would before calibration. The model's four pairs are taken by the real-number model around the
@@ -229,8 +233,11 @@ every half bit for bit as the transistors do (doc/notes/weight-mismatch.md). The
 model now takes a comparator offset, but from a run of the comparator alone, which the kit
 draws apart from the whole circuit's comparator, so the row on samples stays open.
 
-The array measures 131.9 um by 53.6 um (7,070 um2). Its top-plate parasitic is 2.20 to 2.65% of
-C_T and its LSB-node parasitic 0.83 to 1.01% of 16 Cu over the three corners (doc/notes/cdac-layout.md).
+The array measures 147.5 um by 60.6 um (8,939 um2). Its top-plate parasitic is 2.45 to 2.97% of
+C_T and its LSB-node parasitic 1.55 to 1.88% of 16 Cu over the three corners. Its weights lie
+within 0.02 LSB of nominal at their least-squares scale, and an ideal conversion on them,
+reconstructed with nominal weights, errs by 0.54 to 0.55 LSB over a +-0.93 V sweep
+(cdac_weights, doc/notes/array-weights.md).
 
 ### 6.2 Model
 
@@ -238,14 +245,16 @@ The real-number model (model/ortolan_analog.sv) runs rtl/sar_logic.sv in Icarus 
 each corner and mismatch sample, the capacitances of the extracted array from an AC run, and the
 comparator's offset and .noise estimate from a run of the comparator alone. The figures below are
 from `signoff sim signoff/ortolan.toml model model_noise model_wide --corner tt,slow,fast
---samples 5` of 2026-12-23 on commit 02a014a. Each range covers the five fixed-seed samples of
-the corner.
+--samples 5` of 2026-12-23 on commit 02a014a, before the array was redrawn, except the first
+three rows, which are from `signoff sim signoff/ortolan.toml model --corner tt,slow,fast --samples 5`
+of 2026-12-24 on the redrawn array (commit bd3e53d). Each range covers the five fixed-seed samples
+of the corner.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Corrected DNL | 0.7 LSB | 1.00 to 1.09 LSB | 1.00 LSB | 1.00 to 1.19 LSB |
-| Corrected INL | 1.0 LSB | 0.71 to 0.81 LSB | 0.65 to 0.76 LSB | 0.71 to 0.78 LSB |
-| SNDR after weight measurement, 49.8 kHz | 57 dB | 57.94 to 58.09 dB | 58.18 to 58.28 dB | 57.66 to 57.82 dB |
+| Corrected DNL | 0.7 LSB | 0.29 to 1.03 LSB | 0.26 to 1.09 LSB | 0.23 to 1.13 LSB |
+| Corrected INL | 1.0 LSB | 0.30 to 0.75 LSB | 0.31 to 0.85 LSB | 0.32 to 0.80 LSB |
+| SNDR after weight measurement, 49.8 kHz | 57 dB | 59.28 to 60.61 dB | 59.84 to 60.84 dB | 59.28 to 60.25 dB |
 | SNDR with nominal weights | none | 50.87 to 51.14 dB | 51.52 to 51.79 dB | 50.08 to 50.35 dB |
 | DNL, INL with nominal weights | none | 1.00, 2.51 to 2.77 LSB | 1.00, 2.26 to 2.47 LSB | 1.00, 2.78 to 3.02 LSB |
 | Weight estimate against the array's AC weights | 0.25 LSB (project) | 0.030 to 0.038 LSB | 0.026 to 0.057 LSB | 0.032 to 0.047 LSB |
@@ -254,12 +263,14 @@ the corner.
 | Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 1.00 to 1.12, 0.68 to 0.78 LSB | 1.00 to 1.18, 0.67 to 0.75 LSB | 1.00 to 1.19, 0.77 to 0.84 LSB |
 | Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 57.83 to 58.17, 50.62 to 51.65 dB | 58.07 to 58.30, 51.10 to 52.27 dB | 57.43 to 57.74, 50.04 to 50.83 dB |
 
-The corrected DNL misses its limit because of the drawn array, not the correction. Its LSB side
-is 8% heavy against C7 (C11 weighs 1.11 LSB), so the converter's finest step is wider than one
-LSB and about one code in nine gets no hits. On the schematic array the same bench gives 0.25 to
-0.37 LSB DNL and 60.1 to 60.7 dB at tt (doc/notes/model-linearity.md). The stretch SNDR of 60 dB is
-missed on the extracted array for the same reason. The kit's MIM mismatch is about 0.28% a unit,
-so the correction removes mainly the array's systematic error. A model run costs 36 to 55 CPU-s.
+On the redrawn array the corrected DNL meets its limit in ten of the fifteen runs and misses
+in five (1.00 to 1.13 LSB, a missing code beside a doubled one). With each run's own array weights
+in place of the measured ones, every run gives the DNL of nominal weights (0.23 to 0.45 LSB), so
+the misses come from the weight estimate. Under the -0.5 dBFS sine only about 42 of C1's 256
+pairs stay inside the reach, its estimate errs by 0.03 to 0.06 LSB, and a run misses once the
+measured weights move a level more than half an LSB from the centre of its code
+(doc/notes/array-weights.md). The kit's MIM mismatch is about 0.28% a unit, so the correction
+removes mainly the array's systematic error. A model run costs 36 to 55 CPU-s.
 
 The model's top nodes hold the extracted array's own capacitance (678 fF at tt). The comparator's
 input capacitance, the switch junctions and the top-level wire loads are not in it, so the model's
@@ -294,7 +305,7 @@ The CDAC array is drawn in layout/cdac_array.tcl.
 | Cell | Contents |
 |---|---|
 | sar_bootstrap | bootstrapped NMOS switch, an input-side device and a stacked plate-side pair with the middle node held at VCM in hold; sequenced turn-on and turn-off; 16 um square boot capacitor; 21 MOSFETs |
-| cdac_array | both sides of the CDAC, every unit its own cap_cmim, drawn in layout/cdac_array.tcl (131.9 um by 53.6 um, common-centroid by capacitor, ring of 48 dummies) and simulated from its extraction |
+| cdac_array | both sides of the CDAC, every unit its own cap_cmim, drawn in layout/cdac_array.tcl (147.5 um by 60.6 um, common-centroid by capacitor, ring of 48 dummies) and simulated from its extraction |
 | cdac_switch | bottom-plate driver to VREFP, VCM and VREFN with interlocked gates, VCM with UP and DN both high, 14 MOSFETs, 22 instances |
 | cdac_reset | VCM switches of the two LSB-side nodes |
 | comparator | PMOS-input StrongARM latch with return-to-zero decision gates, 32 MOSFETs |
