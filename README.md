@@ -31,7 +31,9 @@ power, conversion time and CPU) are from `.ci/run` of 2026-12-23 on a clean clon
 tt,slow,fast` runs of 2026-12-23, and the array alone is from `signoff run
 signoff/cdac_array.toml`. The model rows are from `signoff sim signoff/ortolan.toml model
 model_noise model_wide --corner tt,slow,fast --samples 5` of 2026-12-23 on commit 02a014a, and
-cover five fixed-seed samples a corner. signoff/pending gives the reason for every row that is
+cover five fixed-seed samples a corner; rows marked "redrawn array" are from `signoff sim` runs of
+2026-12-24 on commit bd3e53d, and the whole-circuit and block rows are still those of the
+earlier drawing. signoff/pending gives the reason for every row that is
 not met.
 
 | Row | Limit | Figure (tt, slow, fast) | Status |
