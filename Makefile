@@ -18,7 +18,7 @@ LAYOUT     := build/layout/cdac_array.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit crossings large-input mismatch logic-bench flow clean
+.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit random-inputs crossings large-input mismatch logic-bench flow clean
 
 all: netlists logic layout
 
@@ -79,6 +79,14 @@ conversion: all build/.python-packages $(LONG)
 
 whole-circuit: all build/.python-packages $(LONG)
 	signoff sim $(LONG) conversion weight --corner tt,slow,fast --out build/signoff/whole_circuit
+
+# The conversion bench on five seeded sets of eight random held inputs, outside CI
+RANDOM_JOBS ?= 8
+
+random-inputs: all build/.python-packages
+	$(PYTHON) scripts/random_inputs.py --out build/random_inputs
+	signoff sim build/random_inputs/random_inputs.toml random_set1 random_set2 random_set3 random_set4 random_set5 \
+	  --corner tt,slow,fast -j $(RANDOM_JOBS) --out build/signoff/random_inputs
 
 # Each block's shortest bench at the crossings of the supply, temperature and
 # passive ranges, outside CI
