@@ -383,7 +383,9 @@ digitise its weight.
      - Runs that stop on other inputs
      - serious
      - The stop falls inside a comparator regeneration whose steps grow past
-       0.3 ns; a step limit keyed on the comparator's evaluation is being
-       tried.
+       0.3 ns. The conversion and weight decks add a step limit of about
+       0.11 ns while CLKC is high, beside the 0.2 GHz limit on CONV_EN.
      - make random-inputs: four of ten runs at tt and fast stopped with the
-       0.2 GHz limit (doc/notes/timestep-stops.md). Pending.
+       0.2 GHz limit alone; the two stopped tt sets rerun with the added limit
+       completed (doc/notes/timestep-stops.md). Pending: all five sets at
+       three corners.

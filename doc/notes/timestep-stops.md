@@ -254,3 +254,11 @@ each on a loaded machine, so the point counts compare and the seconds do not:
 On this machine that set completed with the committed limit, with the codes
 the review gave (380.5, -153.5, 26.5, -461.5, 444.5, -296.5, 200.5 and
 -38.5 LSB, 2.09 LSB on the earlier array). Its stop is not repeated here.
+
+The deck therefore adds a second load that follows a 0.8 GHz sine while CLKC
+is high, so every step of an evaluation stays below about 0.11 ns, and keeps
+the 0.2 GHz load on CONV_EN. Sets 1 and 3 at tt, which had stopped, then
+completed, with code errors of 0.277 and 0.556 LSB. Their wall times on the
+loaded machine were 3,501 and 3,470 s, and their CPU time about 2,950 s, about
+a fifth more than the same deck without the second load. The other sets and
+corners are not yet run with it.
