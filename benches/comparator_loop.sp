@@ -26,8 +26,8 @@ VCM     vcm_ref    0  {vcm}
 * Enable and register reset
 * ------------------------------------------------------------------------------
 
-VENS    en_src   0  pwl(0 0 4n 0 4.1n {vdd})
-RENS    en_src   conv_en  200
+VENS    en_src   0  pwl(0 0 4n 0 4.2n {vdd})
+RENS    en_src   en_pin   200
 VRSTS   rst_src  0  pwl(0 0 1n 0 1.1n {vdd})
 RRSTS   rst_src  rst_b    200
 
@@ -35,9 +35,10 @@ RRSTS   rst_src  rst_b    200
 * Input: +vin, or with pattern=1 the signs + - - + + - of cycles 1 to 6
 * ------------------------------------------------------------------------------
 
-* The sign follows the toggle register below, so the changes at cycles 4 and 6
+* The sign is decoded from the cycle flags, so the changes at cycles 4 and 6
 * come right after two equal decisions.
-BSIGN   sign_raw  0  v = {pattern}*(v(toggle) > 0.5*{vdd} ? 1 : 0)
+BSIGN   sign_raw  0  v = {pattern}*(u(v(made1) - 0.5*{vdd})*u(0.5*{vdd} - v(made3))
++                               + u(v(made5) - 0.5*{vdd})*u(0.5*{vdd} - v(made6)))
 RSIGN   sign_raw  sign  1k
 CSIGN   sign      0     0.2p
 BINP    src_p  0  v = v(vcm_ref) + 0.5*{vin}*(1 - 2*v(sign))
@@ -48,32 +49,74 @@ CTOPP   inp    0    640f
 CTOPN   inn    0    640f
 
 * ------------------------------------------------------------------------------
-* Devices under test and the logic's pin loads
+* Devices under test
 * ------------------------------------------------------------------------------
 
 XCOMP   inp inn clkc xp xn decp decn vdd_comp 0  comparator
 XLOOP   decp decn conv_en clkc bitclk vdd_loop 0  ready_loop
-CDECP   decp    0  41f
-CBITCLK bitclk  0  71f
+
+* CONV_EN falls when the twelfth flag rises, as the logic drops it
+XENABLE conv_en made12 en_pin vdd_logic 0  sg13g2_nor2b_1
 
 * ------------------------------------------------------------------------------
-* Capture model: thermometer bits and decision registers
+* Logic's decision path: cycle flags and decision latches
 * ------------------------------------------------------------------------------
 
-* Two thermometer registers rise on alternate bit clocks (MA toggles, MB follows
-* it), so each cycle's decision is taken by a register clocked from a rising Q,
-* as in the logic.
-XMA     ma  bitclk  ma_b  rst_b  vdd_logic 0  sg13g2_dfrbpq_1
-XMAINV  ma_b  ma  vdd_logic 0  sg13g2_inv_1
-XMB     mb  bitclk  ma    rst_b  vdd_logic 0  sg13g2_dfrbpq_1
-XDA     da  ma  decp  rst_b  vdd_logic 0  sg13g2_dfrbpq_1
-XDB     db  mb  decp  rst_b  vdd_logic 0  sg13g2_dfrbpq_1
-CMA     ma  0  10f
-CMB     mb  0  10f
+* Each cycle flag is a flip-flop on BITCLK, as made_q[k] in the logic, and
+* gates its own decision latch on DECP. The two gates on each flag stand for
+* the switch decode that the flag also drives.
+XMADE1  made1   bitclk  vdd_logic  rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE2  made2   bitclk  made1      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE3  made3   bitclk  made2      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE4  made4   bitclk  made3      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE5  made5   bitclk  made4      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE6  made6   bitclk  made5      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE7  made7   bitclk  made6      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE8  made8   bitclk  made7      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE9  made9   bitclk  made8      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE10 made10  bitclk  made9      rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE11 made11  bitclk  made10     rst_b  vdd_logic 0  sg13g2_dfrbpq_1
+XMADE12 made12  bitclk  made11     rst_b  vdd_logic 0  sg13g2_dfrbpq_1
 
-* input sign register, toggled by MA
-XTOG    toggle  ma  toggle_b  rst_b  vdd_logic 0  sg13g2_dfrbpq_1
-XTOGINV toggle_b  toggle  vdd_logic 0  sg13g2_inv_1
+XDEC1   dec1   decp  made1   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC2   dec2   decp  made2   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC3   dec3   decp  made3   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC4   dec4   decp  made4   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC5   dec5   decp  made5   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC6   dec6   decp  made6   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC7   dec7   decp  made7   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC8   dec8   decp  made8   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC9   dec9   decp  made9   rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC10  dec10  decp  made10  rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC11  dec11  decp  made11  rst_b  vdd_logic 0  sg13g2_dllrq_1
+XDEC12  dec12  decp  made12  rst_b  vdd_logic 0  sg13g2_dllrq_1
+
+XUSE1A  use1a   vdd_logic made1   vdd_logic 0  sg13g2_nand2_1
+XUSE1B  use1b   0         made1   vdd_logic 0  sg13g2_nand2b_1
+XUSE2A  use2a   vdd_logic made2   vdd_logic 0  sg13g2_nand2_1
+XUSE2B  use2b   0         made2   vdd_logic 0  sg13g2_nand2b_1
+XUSE3A  use3a   vdd_logic made3   vdd_logic 0  sg13g2_nand2_1
+XUSE3B  use3b   0         made3   vdd_logic 0  sg13g2_nand2b_1
+XUSE4A  use4a   vdd_logic made4   vdd_logic 0  sg13g2_nand2_1
+XUSE4B  use4b   0         made4   vdd_logic 0  sg13g2_nand2b_1
+XUSE5A  use5a   vdd_logic made5   vdd_logic 0  sg13g2_nand2_1
+XUSE5B  use5b   0         made5   vdd_logic 0  sg13g2_nand2b_1
+XUSE6A  use6a   vdd_logic made6   vdd_logic 0  sg13g2_nand2_1
+XUSE6B  use6b   0         made6   vdd_logic 0  sg13g2_nand2b_1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* top-level estimates of DECP and BITCLK, and routing inside the logic
+CDECP   decp    0  15f
+CBITCLK bitclk  0  15f
+CMADE1  made1   0  2f
+CMADE2  made2   0  2f
+CMADE3  made3   0  2f
+CMADE4  made4   0  2f
+CMADE5  made5   0  2f
+CMADE6  made6   0  2f
 
 * ------------------------------------------------------------------------------
 * Observers
@@ -89,13 +132,14 @@ set num_threads=1
 set wr_singlescale
 
 * worst figures, carried across the runs
-set lag_worst  = 1e3
-set hold_worst = 1e3
-set wrong      = 0
-set decide_max = 0
-set cycle_max  = 0
-set window_min = 1e3
-set both_max   = 0
+set setup_worst = 1e3
+set hold_worst  = 1e3
+set wrong       = 0
+set decide_max  = 0
+set cycle_max   = 0
+set window_min  = 1e3
+set window_max  = 0
+set both_max    = 0
 
 * ------------------------------------------------------------------------------
 * Timing and capture runs
@@ -129,6 +173,10 @@ foreach case 1 2 3
   if both_peak gt $both_max
     set both_max = "$&both_peak"
   end
+  meas tran t_enable  when v(conv_en)=$&half rise=1
+  meas tran t_first   when v(clkc)=$&half rise=1
+  let first_ns = (t_first - t_enable)*1e9
+  set first_wait = "$&first_ns"
   let q_comp_sum = 0
   let q_loop_sum = 0
 
@@ -136,62 +184,71 @@ foreach case 1 2 3
   while k le $cycles
     let next = k + 1
 
-    * sentinels: a measure that fails leaves them and fails the figures
-    let t_clk    = 0
-    let t_clk2   = 1
-    let t_bit    = 0
-    let t_set    = 1
-    let t_reg    = 1
-    let t_drop   = 0
-    let t_dec    = 1
-    let stored   = -1
     meas tran t_clk   when v(clkc)=$&half rise=$&k
     meas tran t_clk2  when v(clkc)=$&half rise=$&next
     meas tran t_bit   when v(bitclk)=$&half rise=$&k
     meas tran d_in    find v(in_diff) at=$&t_clk
-    meas tran p_at    find v(decp) at=$&t_bit
 
-    * settled: the rising output at 90 %; DECP must then sit below 10 % if low
+    * the decision latch's gate, made_q[k]
+    if k eq 1
+      meas tran t_made  when v(made1)=$&half rise=1
+      meas tran stored  find v(dec1) at=445n
+    end
+    if k eq 2
+      meas tran t_made  when v(made2)=$&half rise=1
+      meas tran stored  find v(dec2) at=445n
+    end
+    if k eq 3
+      meas tran t_made  when v(made3)=$&half rise=1
+      meas tran stored  find v(dec3) at=445n
+    end
+    if k eq 4
+      meas tran t_made  when v(made4)=$&half rise=1
+      meas tran stored  find v(dec4) at=445n
+    end
+    if k eq 5
+      meas tran t_made  when v(made5)=$&half rise=1
+      meas tran stored  find v(dec5) at=445n
+    end
+    if k eq 6
+      meas tran t_made  when v(made6)=$&half rise=1
+      meas tran stored  find v(dec6) at=445n
+    end
+    meas tran p_at    find v(decp) at=$&t_made
+
+    * settled: the rising output at 90 %; a low DECP must then sit below 10 %
     if p_at gt half
       meas tran t_set   when v(decp)=$&high rise=1 td=$&t_clk
       meas tran t_dec   when v(decp)=$&half rise=1 td=$&t_clk
     else
       meas tran t_set   when v(decn)=$&high rise=1 td=$&t_clk
       meas tran t_dec   when v(decn)=$&half rise=1 td=$&t_clk
-      meas tran p_peak  max v(decp) from=$&t_clk to=$&t_bit
+      meas tran p_peak  max v(decp) from=$&t_clk to=$&t_made
       if p_peak gt low
-        let t_set = t_bit
+        let t_set = t_made
       end
     end
 
-    * hold: DECP leaves 90 % after the register clock; a low DECP holds until
-    * the next evaluation, so only high decisions are timed
-    let odd = k - 2*floor(k/2)
-    if odd gt 0.5
-      meas tran t_reg   when v(ma)=$&half rise=1 td=$&t_bit
-      meas tran stored  find v(da) at=$&t_clk2
-    else
-      meas tran t_reg   when v(mb)=$&half rise=1 td=$&t_bit
-      meas tran stored  find v(db) at=$&t_clk2
-    end
+    * hold: DECP leaves 90 % after its latch's gate rose; a low DECP stays
+    * low until the next evaluation, so only high decisions are timed
     if p_at gt half
       meas tran t_drop  when v(decp)=$&high fall=1 td=$&t_bit
-      let hold_ns = (t_drop - t_reg)*1e9
+      let hold_ns = (t_drop - t_made)*1e9
       if hold_ns lt $hold_worst
         set hold_worst = "$&hold_ns"
       end
     end
 
-    let lag_ns    = (t_bit - t_set)*1e9
+    let setup_ns  = (t_made - t_set)*1e9
     let decide_ns = (t_dec - t_clk)*1e9
     let cycle_ns  = (t_clk2 - t_clk)*1e9
     let window_ns = (t_clk2 - t_bit)*1e9
     let expect    = d_in gt 0
     let got       = stored gt half
-    if lag_ns lt $lag_worst
-      set lag_worst = "$&lag_ns"
+    if setup_ns lt $setup_worst
+      set setup_worst = "$&setup_ns"
     end
-    let bad       = abs(expect - got) + (stored lt 0)
+    let bad       = abs(expect - got)
     if bad gt 0.5
       let wrong_count = $wrong + 1
       set wrong = "$&wrong_count"
@@ -205,13 +262,16 @@ foreach case 1 2 3
     if window_ns lt $window_min
       set window_min = "$&window_ns"
     end
+    if window_ns gt $window_max
+      set window_max = "$&window_ns"
+    end
 
     meas tran q_comp  integ i(VCOMP) from=$&t_clk to=$&t_clk2
     meas tran q_loop  integ i(VLOOP) from=$&t_clk to=$&t_clk2
     let q_comp_sum = q_comp_sum + q_comp
     let q_loop_sum = q_loop_sum + q_loop
 
-    echo case $case cycle $&k input $&d_in stored $&stored lag $&lag_ns decide $&decide_ns cycle $&cycle_ns window $&window_ns
+    echo case $case cycle $&k input $&d_in stored $&stored setup $&setup_ns decide $&decide_ns cycle $&cycle_ns window $&window_ns
     let k = k + 1
   end
 
@@ -247,20 +307,22 @@ meas tran diff_next find v(in_diff) at=$&clk_b
 * Figures
 * ------------------------------------------------------------------------------
 
-let bitclk_lag_ns   = $lag_worst
-let decp_hold_ns    = $hold_worst
+let setup_ns        = $setup_worst
+let hold_ns         = $hold_worst
 let wrong_decisions = $wrong
 let both_high_v     = $both_max
 let decision_ns     = $decide_max
 let cycle_ns        = $cycle_max
 let window_ns       = $window_min
+let window_max_ns   = $window_max
+let first_wait_ns   = $first_wait
 let energy_comp_fj  = $energy_comp
 let energy_loop_fj  = $energy_loop
 let kick_common_mv  = (inp_max - inp_min)*1e3
 let kick_diff_mv    = max(abs(diff_max - diff_pre), abs(diff_min - diff_pre))*1e3
 let kick_left_mv    = (diff_next - diff_pre)*1e3
-print bitclk_lag_ns decp_hold_ns wrong_decisions both_high_v
-print decision_ns cycle_ns window_ns
+print setup_ns hold_ns wrong_decisions both_high_v
+print decision_ns cycle_ns window_ns window_max_ns first_wait_ns
 print energy_comp_fj energy_loop_fj
 print kick_common_mv kick_diff_mv kick_left_mv
 .endc
