@@ -334,18 +334,27 @@ digitise its weight.
        comparator_loop captured the decision in a flip-flop where the logic
        has a sg13g2_dllrq_1 latch
      - serious
-     - CLKC is to fall only once a replica of the cycle flag's register has
-       taken BITCLK and the delay chain has carried its stop edge, with
-       comparator_loop storing each decision in the logic's own latch cell.
-     - Pending (signoff/pending): the rebuilt loop is not yet in the design.
+     - Ready loop rebuilt: a NAND of the inverted decisions gives ready,
+       BITCLK sets a start register (the cycle flag's own sg13g2 flip-flop
+       cell), and CLKC falls only once the register's stop edge has crossed
+       a seven-inverter chain on kit MIM capacitors. comparator_loop stores
+       each decision in a sg13g2_dllrq_1 latch gated by a sg13g2_dfrbpq_1
+       flag, with the logic's decode load on the flag.
+     - comparator_loop (rows decision_lag and decision_hold, now at made_q):
+       set-up 0.69, 1.02 and 0.52 ns and hold 1.14, 1.94 and 0.74 ns at tt,
+       slow and fast, at least 0.52 and 0.74 ns at the crossings
+       (doc/notes/ready-loop.md). The planted BITCLK fault is caught at fast.
+       Whole circuit: conversion and weight in CI at three corners.
    * - 39
      - Settling delay lost in the revised loop: a stateless chain swallows or
        passes on a short BITCLK pulse
      - serious
-     - A register set by BITCLK is to start the inverter chain, and the
-       chain's output to clear it, so one pulse of any width gives one whole
-       delay.
-     - Pending (signoff/pending), as row 38.
+     - The start register is edge-triggered and is cleared by the chain's
+       own output, so one BITCLK pulse of any width gives one whole delay.
+     - benches/ready_loop.sp, driven by a 0.5 ns BITCLK pulse: one CLKC edge
+       a cycle and the whole delay (5.84, 10.59 and 3.89 ns at tt, slow and
+       fast); settling at slow on the extracted array 0.022 LSB
+       (doc/notes/ready-loop.md).
    * - 40
      - CPU budget rests on old figures
      - serious

@@ -103,12 +103,18 @@ While CLK is high, the top plates follow the inputs, every bottom plate is at VC
 nodes are held at VCM. The falling CLK edge opens the bootstrapped switches. Two kit delay cells
 later the LSB-node reset opens, and two more later CONV_EN rises. The loop then raises CLKC and
 the comparator decides. Its decision gates raise DECP or DECN, never both, and both return to
-zero while CLKC is low. Ready is DECP or DECN, and BITCLK follows it through two slow inverters.
-BITCLK advances a thermometer of finished cycles, and the rising flag of cycle k closes the
-latch that stores that cycle's decision and moves capacitor k of each side from VCM to a
-reference (P side to VREFN and N side to VREFP when the P input was higher). A kit resistor
-charging a kit capacitor keeps CLKC low for the CDAC's settling window, about 10 ns at tt and
-17 ns at slow. After the twelfth decision DONE rises and the loop stops. A rising CLK drops
+zero while CLKC is low. Ready is the NAND of the inverted DECP and DECN, and BITCLK follows it
+through a long-channel inverter and a driver. BITCLK advances a thermometer of finished cycles,
+and the rising flag of cycle k closes the latch that stores that cycle's decision and moves
+capacitor k of each side from VCM to a reference (P side to VREFN and N side to VREFP when the
+P input was higher). BITCLK also sets a start register, the logic's flip-flop cell on the same
+net, which sends a stop edge down a chain of seven inverters, each loaded by a kit MIM
+capacitor. When the stop reaches the end of the chain, CLKC falls and the register is cleared,
+and CLKC rises again once the go edge has crossed the chain. The comparator therefore holds its
+decision until the latch has closed, a BITCLK pulse of any width gives the whole settling
+window, and the window follows the MOSFET corner as the bottom-plate drivers do: 5.8, 10.5 and
+3.9 ns at tt, slow and fast (schematic, comparator_loop). After the twelfth decision DONE rises
+and the loop stops. A rising CLK drops
 CONV_EN and clears the cycle flags at once, so a conversion that has not finished costs one code
 and never hangs the macro.
 
@@ -309,5 +315,5 @@ The CDAC array is drawn in layout/cdac_array.tcl.
 | cdac_switch | bottom-plate driver to VREFP, VCM and VREFN with interlocked gates, VCM with UP and DN both high, 14 MOSFETs, 22 instances |
 | cdac_reset | VCM switches of the two LSB-side nodes |
 | comparator | PMOS-input StrongARM latch with return-to-zero decision gates, 32 MOSFETs |
-| ready_loop | ready from DECP or DECN, BITCLK driver, resistor and capacitor settling delay, CLKC gate, 18 MOSFETs |
+| ready_loop | NAND ready detector on the inverted decisions, BITCLK driver, start register and seven-inverter delay chain on kit MIM capacitors, CLKC gate, 70 MOSFETs |
 | sar_logic | conversion control and test-mode sequencing, 142 sg13g2 cells from Yosys (1,476 MOSFETs) |
