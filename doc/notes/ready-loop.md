@@ -126,3 +126,21 @@ tests/cases/fault_bitclk_delay.patch draws the inverter between the ready NAND
 and the BITCLK driver at minimum length. On a patched copy built with `make
 netlists`, the testbench gives a set-up of 0.41 ns at tt, 0.71 ns at slow
 and 0.27 ns at fast, so the decision_lag row fails at fast.
+
+## 6. Whole circuit
+
+The conversion bench was run on the whole circuit with the new loop, on the
+schematic blocks and the extracted array, with the step policy of the
+sign-off deck of that time (`signoff sim signoff/ortolan.toml conversion
+--corner tt` and `--corner slow` of 2026-12-24, on commit 27212b6 with the
+loop merged). The eight codes are those of the previous loop.
+
+| Corner | Code error | Conversion time | Power | CPU-s |
+|---|---|---|---|---|
+| tt   | 0.684 LSB | 149.9 ns | 2.242 uW | 3,385 |
+| slow | 0.622 LSB | 344.2 ns | 1.707 uW | 4,784 |
+
+The previous loop gave 0.684 LSB and 1.860 uW at tt (CI of f6a69c8) and
+conversion times of 192 and 414 ns at tt and slow (CI of 3698f1d). The power
+rises by the loop's 0.38 uW, and the conversion time falls with the shorter
+window.
