@@ -81,15 +81,24 @@ rtc0  tc0s  tc0   200
 * The kit's compiled PSP model has no Newton limiting. A long step that ends
 * just after CLKC rises holds a whole decision, the iterate of the latches and
 * gates behind DECP runs to kilovolts, and the model's gate currents overflow to
-* NaN (design note on the timestep stops). While CONV_EN is high this load
-* follows a 0.2 GHz sine, which holds the steps below about 0.42 ns. Steps that
-* long still stopped runs inside a regeneration, so while CLKC is high a second
-* load follows a 0.8 GHz sine and holds them below about 0.11 ns. Both only
-* sense their nets.
-bstep step 0 v = v(xdut.conv_en) * sin(1.2566e9 * time)
-cstep step 0 1p
-bstepc stepc 0 v = v(xdut.clkc) * sin(5.0265e9 * time)
+* NaN (design note on the timestep stops). These loads only sense their nets.
+* While CONV_EN is high one follows a 0.2 GHz sine, and while CLKC is high
+* another follows a 1.2 GHz sine, which holds every step of an evaluation below
+* about 0.1 ns. A third holds the steps near 1 ns through the supply ramp and
+* for 40 ns after each CLK edge, and the idle steps grow to 10 ns between.
+bstep  step  0 v = v(xdut.conv_en) * sin(1.2566e9 * time)
+cstep  step  0 1p
+bstepc stepc 0 v = v(xdut.clkc) * sin(7.5398e9 * time)
 cstepc stepc 0 1p
+vwin   win   0 pwl(0 1 530n 1 530.5n 0 694.5n 0 695n 1 740n 1 740.5n 0 1494.5n 0
++ 1495n 1 1540n 1 1540.5n 0 1694.5n 0 1695n 1 1740n 1 1740.5n 0 2494.5n 0 r=1494.5n)
+bstepw stepw 0 v = v(win) * sin(3.1416e8 * time)
+cstepw stepw 0 1p
+
+* ngspice's truncation-error factor is raised from 7 to 30. Charge is
+* integrated, so the codes do not move with it, and a conversion takes about
+* two fifths fewer points (design note on the whole-circuit runs).
+.option trtol=30
 
 * ------------------------------------------------------------------------------
 * Macro and its pin loads
@@ -122,7 +131,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 1n 9.5u
+tran 10n 9.5u
 wrdata conversion.dat v(clk) v(done) v(vsp) v(vsn) v(vdd) v(refp) v(cm) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(test_sign) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 * ngspice times its analysis on the wall clock, so the CPU time is read from /proc
 shell sh $ROOT/scripts/ngspice_cpu.sh ngspice_cpu.txt

@@ -360,11 +360,16 @@ digitise its weight.
      - serious
      - The whole-circuit benches now read user plus system time from /proc;
        ngspice's own analysis time is wall-clock time in this build and
-       inflated every figure taken on a loaded machine. Idle steps of 10 ns
-       with the limit held at each CLK edge were tried and cut 7% of the
-       accepted points; they are not in the benches yet.
-     - cpu_s at every corner in CI (conversion_cpu and weight_cpu, pending);
-       doc/notes/whole-circuit-runs.md and doc/notes/timestep-stops.md.
+       inflated every figure taken on a loaded machine. A conversion holds
+       about 4,700 points, set by the truncation test on the circuit's own
+       edges rather than by the step limits. The decks now take ngspice's
+       truncation-error factor at 30 (two fifths fewer points, the same
+       codes), let the idle steps grow to 10 ns between 1 ns windows at the
+       CLK edges, and hold the CLKC limit at 1.2 GHz.
+     - cpu_s at every corner in CI. conversion_cpu and weight_cpu are out of
+       reach after three recorded attempts and stay pending with their best
+       figures; mosfet_count is no longer bounded by the plan
+       (doc/notes/whole-circuit-runs.md).
    * - 41
      - Low-range power target inconsistent with the power split
      - minor
@@ -392,9 +397,9 @@ digitise its weight.
      - Runs that stop on other inputs
      - serious
      - The stop falls inside a comparator regeneration whose steps grow past
-       0.3 ns. The conversion and weight decks add a step limit of about
-       0.11 ns while CLKC is high, beside the 0.2 GHz limit on CONV_EN.
+       0.3 ns. The conversion and weight decks hold the steps below 0.1 ns
+       while CLKC is high, beside the 0.2 GHz limit on CONV_EN.
      - make random-inputs: four of ten runs at tt and fast stopped with the
-       0.2 GHz limit alone; the two stopped tt sets rerun with the added limit
-       completed (doc/notes/timestep-stops.md). Pending: all five sets at
-       three corners.
+       0.2 GHz limit alone. With the committed deck the five sets run at tt,
+       slow and fast (doc/notes/whole-circuit-runs.md); pending until all
+       fifteen are recorded.

@@ -262,3 +262,9 @@ completed, with code errors of 0.277 and 0.556 LSB. Their wall times on the
 loaded machine were 3,501 and 3,470 s, and their CPU time about 2,950 s, about
 a fifth more than the same deck without the second load. The other sets and
 corners are not yet run with it.
+
+Since then ngspice's truncation-error factor in the whole-circuit decks went
+from 7 to 30 to cut the points of a conversion, which lengthens the steps
+that the loads allow. The CLKC load therefore follows a 1.2 GHz sine, which
+keeps the steps of an evaluation below 0.1 ns as before (design note on the
+whole-circuit runs). The seeded random input sets were run again with this deck.

@@ -109,3 +109,55 @@ above is therefore high by the load. The conversion and weight benches now
 take the user plus system time of the ngspice process from /proc
 (scripts/ngspice_cpu.sh, called from the deck) and print ngspice's own
 figure beside it as analysis_wall_s.
+
+## Points set by the circuit
+
+With the rebuilt ready loop the conversion deck was run by hand at tt to
+2.6 us, which holds the supply ramp, the start-up conversion and the first
+held input (+0.93 V). Each accepted point was written with CLKC and CONV_EN, so
+the points can be split by phase. The deck of the sign-off run (0.2 GHz limit
+on CONV_EN, 0.8 GHz on CLKC, 1 ns largest step, ngspice's truncation-error
+factor trtol at its default of 7) took 14,049 points: 5,614 while CLKC was
+high (170 ns), 3,324 in the rest of the two conversions (114 ns) and 5,151 in
+the idle time and the supply ramp. A conversion thus holds about 4,700 points
+in 150 ns, one every 32 ps, while the step limits allow 100 ps while CLKC is
+high and 150 ps elsewhere. The points of a conversion are set by the
+truncation test on the circuit's own edges (CLKC, the regeneration, DECP into
+twelve latches, BITCLK into thirteen registers, the decode, the plate
+drivers and the delay chain), not by the limits. Dropping the CONV_EN limit
+left the count where it was.
+
+Runs of the same case with one change each, side by side on a loaded machine,
+so the CPU-s compare only roughly:
+
+| Deck | Accepted points | Rejected points | CPU-s | Conversion times |
+|---|---|---|---|---|
+| sign-off deck before | 14,049 | not counted | 895 | 148.90 and 138.97 ns |
+| no limit on CONV_EN | 13,877 | 5,190 | 917 | 148.91 and 138.98 ns |
+| trtol 14 | 11,236 | 3,901 | 734 | 149.03 and 139.09 ns |
+| trtol 30 | 8,706 | 2,778 | 564 | 149.24 and 139.25 ns |
+| 10 ns idle steps, 0.2 GHz limit through the ramp and from 5 ns before to 30 ns after each CLK edge | 14,811 | 6,375 | 874 | 148.90 and 138.97 ns |
+| committed deck (below) | 8,550 | 3,338 | 505 | 149.37 and 139.40 ns |
+| committed deck, fast | 6,777 | 2,730 | 433 | 89.35 and 85.26 ns |
+
+Every run gave the same two codes (0.5 and 498.5 LSB). Raising trtol lets the
+truncation test accept larger steps on the same edges. Charge is the
+integrated quantity of every device, so the charge on the array, and with it
+the codes and the energy drawn, does not depend on the step; only the edges
+move, by 0.3% of the conversion time at trtol 30. The step limits also grow
+with trtol (the longest step with CLKC high went from 0.102 to 0.147 ns), so
+the committed deck raises the CLKC limit from 0.8 to 1.2 GHz, which brings it
+back to 0.098 ns.
+
+The idle steps are worth about a sixth of the points, but a limit as tight as
+the 0.2 GHz one through the windows cost more points than it saved. The
+committed deck therefore holds the windows with a 50 MHz sine, which keeps
+the steps near 1 ns, and lets the steps grow to 10 ns between them.
+
+The committed deck (benches/conversion.sp, also the test-mode deck) holds:
+
+- trtol 30, with reltol 1e-4 and the other tolerances at ngspice's defaults;
+- 0.2 GHz on CONV_EN and 1.2 GHz on CLKC, steps below 0.1 ns while the
+  comparator evaluates;
+- steps near 1 ns through the supply ramp (to 530 ns) and from 5 ns before to
+  40 ns after each CLK edge, and up to 10 ns between.
