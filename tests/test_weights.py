@@ -91,6 +91,15 @@ def test_gain_does_not_move_the_weights():
     assert found.weights == pytest.approx(scaled(true), abs=0.1)
 
 
+def test_drawn_array_is_read_to_a_few_hundredths():
+    # redrawn array at tt, with comparator and sampling noise of about 0.13 LSB
+    true = np.array([186.441, 108.764, 62.168, 46.618, 31.077, 31.075, 15.546, 7.760, 3.886, 1.940, 0.973])
+    found = weights.estimate(weights.pairs_from_halves(halves_of(true, noise=0.13)))
+    error = found.weights - scaled(true)
+    assert np.max(np.abs(error)) < 0.05
+    assert np.max(np.abs(error[7:])) < 0.02
+
+
 def test_half_period_record_keeps_no_slope_bias():
     # trough to crest: + - - + cancels the slope between pairs, + - alone leaves it
     true = sar.NOMINAL_WEIGHTS.astype(float).copy()
