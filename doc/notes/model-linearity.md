@@ -1,6 +1,6 @@
 # Corrected DNL of the model on the drawn array
 
-## Runs
+## 1. Runs
 
 The model bench (scripts/model_bench.py) ran through
 `signoff sim signoff/ortolan.toml model model_noise model_wide --corner tt,slow,fast --samples 5 -j 3`
@@ -20,7 +20,7 @@ with `--schematic`, on the xschem netlist of the array.
 The weights that the estimator finds agree with the array's own, from its AC run, within
 0.026 to 0.057 LSB in every run.
 
-## Cause
+## 2. Cause
 
 The extracted array's LSB side weighs 8% more than C7 expects. At tt C8 to C11 read 8.66,
 4.35, 2.16 and 1.11 LSB against C7's 16.1 LSB, with the weights scaled to the nominal sum.
@@ -35,20 +35,20 @@ SNDR about 2 dB against the schematic array.
 The correction itself works. INL falls from 2.3 to 3.0 LSB with nominal weights to at most
 0.81 LSB, and SNDR rises by about 7 dB.
 
-## Fix
+## 3. Fix
 
 The array must be redrawn so that every weight is within 0.2 LSB of nominal at its own
 scale. That repair is open, and calibrated_dnl and wide_dnl stay on the pending list with
 these figures until it is made. No change of the reconstruction can recover the missing
 codes, because they are missing in the analog transfer.
 
-## Noise budget
+## 4. Noise budget
 
 With the comparator noise set to 750 uV (model_noise), SNDR falls to 55.35 to 55.93 dB at
 the three corners, below the specification's 57 dB. So the budget of 650 uV for the
 comparator binds, as design review rows 12 and 15 state.
 
-## Comparator offset range
+## 5. Comparator offset range
 
 The first CI run with the planted comparator fault (input pair at a tenth of its
 width) stopped the model bench on 10 of 15 mismatch samples: the bisection for
@@ -56,3 +56,147 @@ the comparator's offset searched only +-10 mV, and the narrow pair's offsets
 went beyond it, so the fault was not caught on the sndr row. The search now
 spans +-80 mV in 13 steps, the same 19.5 uV resolution. With the fault applied
 to a copy, the five tt samples then gave SNDR 56.38 to 56.63 dB, below 57 dB.
+
+## 6. Weight estimate on the redrawn array
+
+This section is the fourth attempt at calibrated_dnl, after the schematic array, the redrawn
+array and the bridge coupling (note on the weights of the drawn CDAC array, sections 3 and 7).
+The estimator of the specification's procedure was examined for the cause of the misses and was
+left as it is, because no change of it holds the row (section 6.4).
+
+### 6.1 Runs
+
+The runs were made by `signoff sim signoff/ortolan.toml model --corner tt,slow,fast --samples 5
+-j 1` and `signoff sim signoff/ortolan.toml model_wide --corner tt --samples 5 -j 1` on
+2026-12-24, on commit 0eb8226 after `make all`. The table below gives each run's figures. The
+weight error is the largest difference between the estimate and the array's weights from its AC
+run. The last two columns are read from the run's own ramp, over the levels hit at least eight times
+within 480 LSB of mid-scale. The first is the smallest distance of such a level from a code
+boundary, with the array's weights. The second counts the levels that the estimate puts in
+another code than the array's weights do.
+
+| Corner | Sample | Corrected DNL (LSB) | DNL, nominal weights (LSB) | Corrected INL (LSB) | SNDR (dB) | Weight error (LSB) | Closest level to a boundary (LSB) | Levels moved |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.29 | 0.29 | 0.30 | 60.61 | 0.0430 | 0.288 | 0 |
+| tt | 2 | 0.42 | 0.42 | 0.52 | 59.70 | 0.0578 | 0.020 | 0 |
+| tt | 3 | 1.03 | 0.35 | 0.75 | 59.28 | 0.0556 | 0.020 | 64 |
+| tt | 4 | 0.45 | 0.45 | 0.38 | 60.49 | 0.0412 | 0.192 | 0 |
+| tt | 5 | 0.32 | 0.32 | 0.47 | 60.11 | 0.0776 | 0.082 | 0 |
+| slow | 1 | 0.26 | 0.26 | 0.32 | 60.82 | 0.0604 | 0.281 | 0 |
+| slow | 2 | 0.38 | 0.38 | 0.56 | 60.00 | 0.0383 | 0.035 | 0 |
+| slow | 3 | 1.00 | 0.35 | 0.67 | 59.84 | 0.0355 | 0.011 | 24 |
+| slow | 4 | 0.41 | 0.41 | 0.31 | 60.84 | 0.0539 | 0.197 | 0 |
+| slow | 5 | 1.09 | 0.23 | 0.85 | 60.19 | 0.0587 | 0.090 | 16 |
+| fast | 1 | 0.23 | 0.23 | 0.32 | 60.25 | 0.0571 | 0.290 | 0 |
+| fast | 2 | 1.13 | 0.39 | 0.80 | 59.28 | 0.0371 | 0.021 | 21 |
+| fast | 3 | 1.07 | 0.45 | 0.69 | 59.52 | 0.0313 | 0.027 | 13 |
+| fast | 4 | 0.32 | 0.32 | 0.34 | 60.19 | 0.0336 | 0.185 | 0 |
+| fast | 5 | 0.35 | 0.35 | 0.42 | 59.80 | 0.0705 | 0.076 | 0 |
+
+The figures equal those of the earlier runs on the same drawing, and the row is not met in the
+same five runs. The wide runs (every unit's mismatch four times the kit's) are given in the table
+below, with the DNL of the same ramp reconstructed with the array's own weights.
+
+| Sample | Corrected DNL (LSB) | DNL, array's weights (LSB) | DNL, nominal weights (LSB) | Corrected INL (LSB) | SNDR (dB) | Weight error (LSB) | Closest level to a boundary (LSB) | Levels moved |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 1.00 | 1.12 | 0.58 | 0.68 | 58.47 | 0.0392 | 0.002 | 72 |
+| 2 | 1.12 | 1.00 | 1.41 | 0.75 | 58.68 | 0.0341 | 0.010 | 44 |
+| 3 | 0.83 | 1.03 | 0.99 | 0.58 | 58.78 | 0.0296 | 0.002 | 4 |
+| 4 | 1.06 | 1.00 | 0.90 | 0.64 | 59.07 | 0.0407 | 0.002 | 56 |
+| 5 | 1.12 | 1.09 | 0.90 | 0.68 | 58.34 | 0.0433 | 0.000 | 64 |
+
+### 6.2 Cause of the misses
+
+The output code is the whole part of the corrected value. With nominal weights every level
+lies on the centre of a code. With the array's weights each run of levels lies off the centres
+by the sum of the mismatch of the capacitors that it switches, and in six of the fifteen arrays
+some levels lie within 0.011 to 0.035 LSB of a code boundary. In four of these six the estimate
+moves such levels across the boundary. A whole run of levels then moves by one code, which leaves
+a missing code at one end of the run and a doubled code at the other, and the DNL reads 1.00 to
+1.13 LSB. In slow sample 5 the errors of C1 to C3 (low) and of C8 to C11 (high) add to 0.11 to
+0.24 LSB at levels that lie 0.11 to 0.22 LSB from a boundary.
+
+Exact weights do not hold the row either. An ideal, noiseless conversion of each array was run
+in Python on its AC weights, over a ramp of 1/32 LSB steps, and reconstructed with the same
+weights through scripts/linearity.py. At the arrays as drawn it passes, but a change of a single
+capacitor by 0.01 LSB (slow sample 3) or 0.02 LSB (tt and fast sample 3), with C3, C5 or C6
+lighter, takes its corrected DNL to 1.00 LSB. The table below gives the share of 200 arrays a
+corner above 0.7 LSB in the same Python run, each weight drawn normally about the corner's five
+samples with their spread. The draws are independent, although the units of the array share
+their mismatch, so the shares are an estimate.
+
+| Corner | Exact weights | Nominal weights |
+|---|---|---|
+| tt | 14% | 1% |
+| slow | 9% | 0% |
+| fast | 12% | 0% |
+
+In the wide runs the array's own weights give 1.00 to 1.12 LSB in all five samples, so there
+the limit is missed before any estimate.
+
+### 6.3 Error of the estimate
+
+The estimate errs through the quantization of each half. On the model's own halves, the
+difference between the known input and the value reconstructed with the array's weights is
+0.30 to 0.33 LSB rms, which is what a 1 LSB step with the model's comparator and sampling noise
+gives. The record does not average it away. Every code sees the same 512 phases of one coherent
+period, and every weight lies close to a whole number of LSB, so the halves of all codes share
+much of their quantization error. A Python copy of the test mode (ideal conversions with each
+run's weights, offset and noise) gives errors of up to 0.11 LSB on C1 without any noise, and the
+seeds of the noise move each array's C1 error by only 0.01 to 0.03 LSB rms. Much of the error
+is common to all codes, so after the sum is fixed it reads as the small capacitors high and the
+large ones low (slow sample 5, tt sample 5).
+
+The table below gives the error and the expected misses of that copy, with the sine's phase drawn
+at random, six seeds for each of the fifteen arrays, and the DNL taken from each run's ramp. A
+longer record at the same phases lowers the error slowly.
+
+| Pairs a code | C1 error (LSB rms) | C2 error (LSB rms) | C8 to C11 error (LSB rms) | Expected misses of 15 |
+|---|---|---|---|---|
+| 256 | 0.044 | 0.027 | 0.014 | 3.8 |
+| 1,024 | 0.036 | 0.022 | 0.010 | 3.2 |
+| 4,096 | 0.027 | 0.017 | 0.007 | 1.3 |
+
+An error drawn normally and independently on each weight gives 0.5, 2.3, 4.0 and 8.7 expected
+misses of 15 at 0.005, 0.01, 0.02 and 0.04 LSB rms, on the same ramps.
+
+### 6.4 Changes of the estimator examined
+
+Each change below was applied to the stored codes of the fifteen runs and judged on each run's
+own ramp. None holds the row, and the differences are of the size that the quantization error
+moves from one array to the next.
+
+| Change | Runs missing | Largest weight error (LSB) |
+|---|---|---|
+| None (sum of the weights fixed to the nominal sum) | 5 | 0.078 |
+| Scale fitted to the nominal weights by least squares | 5 | 0.078 |
+| Sum as one more equation of a direct solution of the moments | 6 | 0.098 |
+| A common error of every code's difference solved with the weights | 4 | 0.144 |
+| Only whole + - - + groups of two pairs kept | 6 | 0.093 |
+| Halves within 2 LSB of the reach also dropped | 6 | 0.095 |
+| Last decision left out of the differences | 6 | 0.193 |
+| Last decision weighted by half of C11 | 5 | 0.075 |
+| C1 from code 12 pairs alone | 5 | 0.112 |
+| C1 from code 1 pairs alone | 6 | 0.091 |
+| C1's pairs with opposite first decisions dropped | 6 | 0.085 |
+| Least squares over every pair | 15 | 4.35 |
+
+The scale cannot move the DNL, because scripts/linearity.py scales the weights to the nominal
+sum before it reconstructs, and the fitted scale gave the same DNL in every run. In the code-12
+record a run of pairs in reach can end with a pair whose partner in its + - - + group is out of
+reach. The sine's slope is then not cancelled, and it moves C1's raw mean by up to 0.14 LSB.
+Keeping whole groups only removes it, but did not lower the misses, because the error of
+section 6.3 is larger. In the Python copy a pair whose outer half lies within 1 LSB of the reach
+errs by about 0.2 LSB, of either sign, and fewer than 0.3% of the pairs do. Least squares over
+every pair is biased, because the decisions of the small capacitors follow the quantization
+error of their half.
+
+### 6.5 Result
+
+calibrated_dnl stays not met in 5 of 15 runs (1.00 to 1.13 LSB), and wide_dnl in all five (0.83
+to 1.12 LSB). The estimator works at the quantization error of its record, and the row is missed
+where the array puts ramp levels within that error of a code boundary. About one array in ten
+misses with exact weights, and every wide array does, so no weight estimate can hold the 0.7 LSB
+limit for every array with the output code taken as the whole part of the corrected value. The
+tests of the estimator now also read the redrawn array's tt weights from a noisy record within
+0.05 LSB, and within 0.02 LSB on the LSB side.
