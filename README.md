@@ -48,12 +48,12 @@ not met.
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.263 LSB | met |
 | tracking, 50 kHz full-scale sine | 0.5 LSB | 0.032, 0.078, 0.080 LSB | met |
 | comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
-| calibrated_dnl (model, redrawn array) | 0.7 LSB | 0.29 to 1.03, 0.26 to 1.09, 0.23 to 1.13 LSB | not met in 5 of 15 runs: the weight estimate moves levels past half an LSB (doc/notes/array-weights.md) |
+| calibrated_dnl (model, redrawn array) | 0.7 LSB | 0.29 to 1.03, 0.26 to 1.09, 0.23 to 1.13 LSB | not met in 5 of 15 runs: ramp levels of those arrays lie within the weight estimate's quantization error of a code boundary, and about one array in ten misses even with exact weights (doc/notes/model-linearity.md, section 6) |
 | calibrated_inl (model, redrawn array) | 1.0 LSB | 0.30 to 0.75, 0.31 to 0.85, 0.32 to 0.80 LSB | met |
 | sndr after weight measurement (model, redrawn array) | 57 dB | 59.28 to 60.61, 59.84 to 60.84, 59.28 to 60.25 dB | met |
 | sndr_stretch (model) | 60 dB | as sndr | not met in 6 of 15 runs (stretch) |
 | noise_budget, model SNDR with 750 uV comparator noise (project) | below 57 dB | 55.44 to 55.70, 55.64 to 55.93, 55.35 to 55.81 dB | met |
-| wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt, redrawn array) | 0.7 LSB, 1.0 LSB, 57 dB | 0.83 to 1.12 LSB, 0.58 to 0.75 LSB, 58.34 to 59.07 dB | DNL not met, as calibrated_dnl |
+| wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt, redrawn array) | 0.7 LSB, 1.0 LSB, 57 dB | 0.83 to 1.12 LSB, 0.58 to 0.75 LSB, 58.34 to 59.07 dB | DNL not met: the arrays' own weights already give 1.00 to 1.12 LSB (doc/notes/model-linearity.md, section 6) |
 | model_weight_error, estimate against the array's AC weights (project) | 0.25 LSB | 0.030 to 0.038, 0.026 to 0.057, 0.032 to 0.047 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0 failures, 0 unknowns | 0 failures in 613 conversions, 0 unknowns on RTL and netlist | met |
 | flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.093 and 0.176 ns, hold 0.449 and 0.179 ns, 0 violations | met |
