@@ -95,9 +95,10 @@ vwin   win   0 pwl(0 1 530n 1 530.5n 0 694.5n 0 695n 1 740n 1 740.5n 0 1494.5n 0
 bstepw stepw 0 v = v(win) * sin(3.1416e8 * time)
 cstepw stepw 0 1p
 
-* ngspice's truncation-error factor is raised from 7 to 30. Charge is
-* integrated, so the codes do not move with it, and a conversion takes about
-* two fifths fewer points (design note on the whole-circuit runs).
+* ngspice's truncation-error factor is raised from 7 to 30, so a conversion
+* takes about two fifths fewer points. The edges move by about 0.3% of the
+* conversion time, and a decision that lies very close to its threshold can
+* go the other way (design note on the whole-circuit runs).
 .option trtol=30
 
 * ------------------------------------------------------------------------------

@@ -142,9 +142,11 @@ so the CPU-s compare only roughly:
 
 Every run gave the same two codes (0.5 and 498.5 LSB). Raising trtol lets the
 truncation test accept larger steps on the same edges. Charge is the
-integrated quantity of every device, so the charge on the array, and with it
-the codes and the energy drawn, does not depend on the step; only the edges
-move, by 0.3% of the conversion time at trtol 30. The step limits also grow
+integrated quantity of every device, so the charge on the array does not
+depend on the step, and the edges move by 0.3% of the conversion time at
+trtol 30. A decision is a dynamic event, though, and one whose residue lies
+very close to the comparator's threshold can still go the other way: in the
+whole tt run of CI (below) one of the eight codes moved by one LSB. The step limits also grow
 with trtol (the longest step with CLKC high went from 0.102 to 0.147 ns), so
 the committed deck raises the CLKC limit from 0.8 to 1.2 GHz, which brings it
 back to 0.098 ns.
