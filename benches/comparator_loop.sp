@@ -17,18 +17,22 @@
 * Supplies, split for energy
 * ------------------------------------------------------------------------------
 
-VCOMP   vdd_comp   0  {vdd}
-VLOOP   vdd_loop   0  {vdd}
-VLOGIC  vdd_logic  0  {vdd}
-VCM     vcm_ref    0  {vcm}
+* Every source ramps from zero over the first 10 ns, so that the operating
+* point at t = 0 has every node at 0 V: with the supplies standing at full
+* value the latches' and flops' loops leave the operating point to gmin and
+* source stepping, which failed at slow for the -0.93 V case.
+VCOMP   vdd_comp   0  pwl(0 0 10n {vdd})
+VLOOP   vdd_loop   0  pwl(0 0 10n {vdd})
+VLOGIC  vdd_logic  0  pwl(0 0 10n {vdd})
+VCM     vcm_ref    0  pwl(0 0 10n {vcm})
 
 * ------------------------------------------------------------------------------
 * Enable and register reset
 * ------------------------------------------------------------------------------
 
-VENS    en_src   0  pwl(0 0 4n 0 4.2n {vdd})
+VENS    en_src   0  pwl(0 0 24n 0 24.2n {vdd})
 RENS    en_src   en_pin   200
-VRSTS   rst_src  0  pwl(0 0 1n 0 1.1n {vdd})
+VRSTS   rst_src  0  pwl(0 0 21n 0 21.1n {vdd})
 RRSTS   rst_src  rst_b    200
 
 * ------------------------------------------------------------------------------
@@ -41,10 +45,15 @@ BSIGN   sign_raw  0  v = {pattern}*(u(v(made1) - 0.5*{vdd})*u(0.5*{vdd} - v(made
 +                               + u(v(made5) - 0.5*{vdd})*u(0.5*{vdd} - v(made6)))
 RSIGN   sign_raw  sign  1k
 CSIGN   sign      0     0.2p
-BINP    src_p  0  v = v(vcm_ref) + 0.5*{vin}*(1 - 2*v(sign))
-BINN    src_n  0  v = v(vcm_ref) - 0.5*{vin}*(1 - 2*v(sign))
+* the input scales with VCM, so it ramps from zero with the supplies
+BINP    src_p  0  v = v(vcm_ref)*(1 + 0.5*{vin}*(1 - 2*v(sign))/{vcm})
+BINN    src_n  0  v = v(vcm_ref)*(1 - 0.5*{vin}*(1 - 2*v(sign))/{vcm})
 RINP    src_p  inp  {rsource}
 RINN    src_n  inn  {rsource}
+* 500 ohm beside the source until 20 ns, so the floating top plates of the
+* kickback run (rsource 1 Gohm) reach VCM with the ramp; open after
+RSTARTP src_p  inp  r = 'time < 20n ? 500 : 1e12'
+RSTARTN src_n  inn  r = 'time < 20n ? 500 : 1e12'
 CTOPP   inp    0    640f
 CTOPN   inn    0    640f
 
@@ -163,13 +172,13 @@ foreach case 1 2 3
   end
   alterparam rsource=500
   reset
-  tran 0.1n 450n
+  tran 0.1n 470n
 
-  let supply = v(vdd_comp)[0]
+  let supply = vecmax(v(vdd_comp))
   let half   = 0.5*supply
   let high   = 0.9*supply
   let low    = 0.1*supply
-  meas tran both_peak max v(both) from=4n to=450n
+  meas tran both_peak max v(both) from=24n to=470n
   if both_peak gt $both_max
     set both_max = "$&both_peak"
   end
@@ -192,27 +201,27 @@ foreach case 1 2 3
     * the decision latch's gate, made_q[k]
     if k eq 1
       meas tran t_made  when v(made1)=$&half rise=1
-      meas tran stored  find v(dec1) at=445n
+      meas tran stored  find v(dec1) at=465n
     end
     if k eq 2
       meas tran t_made  when v(made2)=$&half rise=1
-      meas tran stored  find v(dec2) at=445n
+      meas tran stored  find v(dec2) at=465n
     end
     if k eq 3
       meas tran t_made  when v(made3)=$&half rise=1
-      meas tran stored  find v(dec3) at=445n
+      meas tran stored  find v(dec3) at=465n
     end
     if k eq 4
       meas tran t_made  when v(made4)=$&half rise=1
-      meas tran stored  find v(dec4) at=445n
+      meas tran stored  find v(dec4) at=465n
     end
     if k eq 5
       meas tran t_made  when v(made5)=$&half rise=1
-      meas tran stored  find v(dec5) at=445n
+      meas tran stored  find v(dec5) at=465n
     end
     if k eq 6
       meas tran t_made  when v(made6)=$&half rise=1
-      meas tran stored  find v(dec6) at=445n
+      meas tran stored  find v(dec6) at=465n
     end
     meas tran p_at    find v(decp) at=$&t_made
 
@@ -291,8 +300,8 @@ alterparam vin=1.953125e-4
 alterparam pattern=0
 alterparam rsource=1e9
 reset
-tran 0.1n 200n
-let supply = v(vdd_comp)[0]
+tran 0.1n 220n
+let supply = vecmax(v(vdd_comp))
 let half   = 0.5*supply
 meas tran clk_a     when v(clkc)=$&half rise=2
 meas tran clk_b     when v(clkc)=$&half rise=3
