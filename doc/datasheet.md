@@ -193,42 +193,41 @@ section 4.1 before calibration.
 ### 6.1 Transistor level
 
 The figures below are from the transistor schematics of every block with the CDAC array drawn and
-extracted. The whole-circuit rows (code error, conversion time and power) are from `.ci/run`
-of 2026-12-23 on a clean clone of commit 3698f1d, with the power split by supply from a hand run of
-the same tt deck. The block rows are from `signoff sim` runs of 2026-12-23 through
-signoff/ortolan.toml, and the array rows from `signoff run signoff/cdac_array.toml`. Rows still
-open are listed in signoff/pending with their reasons.
+extracted. Unless a row says otherwise they are from `.ci/run` of 2026-12-24 on a clean clone of
+commit ebad34c: the whole-circuit rows (code error, conversion time, power with its split by
+supply, C1 weight), the block rows and the array rows (`signoff run signoff/cdac_array.toml`). The
+decision rows at slow are from `signoff sim signoff/ortolan.toml comparator_loop --corner slow`
+of 2026-12-24 on commit b419902, after the bench's operating point was mended (design note on
+operating points). Rows still open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
-| Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 1.169, 1.307, 1.151 LSB | conversion |
-| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 192, 414, 113 ns | conversion |
-| Power at 100 kS/s | 15 uW | tt | 1.866 uW (VDD 1.795, VREFP 0.065, VCM 0.006) | conversion |
-| Power at 100 kS/s | none | slow, fast | 1.3975 uW, 3.7605 uW (hand runs of the sign-off decks, doc/notes/timestep-stops.md) | conversion |
-| C1 weight, transistors against the model | 0.5 LSB | tt | 190.875 against 190.875 LSB (model, `signoff sim` of 2026-12-23, 2,401 CPU-s) | weight |
-| C1 weight, transistors against the earlier Python procedure | 0.5 LSB | slow, fast | 191.375 against 191.250, 190.750 against 190.750 LSB (CI of 3698f1d) | weight |
+| Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 0.433, 0.622, 0.611 LSB | conversion |
+| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 150, 345, 90 ns | conversion |
+| Power at 100 kS/s | 15 uW | tt | 2.258 uW (VDD 2.182, VREFP 0.070, VCM 0.006) | conversion |
+| Power at 100 kS/s | none | slow, fast | 1.708 uW, 4.218 uW | conversion |
+| C1 weight, transistors against the model | 0.5 LSB | tt, slow, fast | 186.473, 186.936, 185.916 LSB on both | weight |
 | LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.000, 0.000, 0.000 LSB | cdac_weights |
 | Code error of an ideal conversion on the extracted weights, +-0.93 V sweep, nominal reconstruction after best fit | 1.5 LSB (project) | tt, slow, fast | 0.541, 0.538, 0.552 LSB | cdac_weights |
-| MSB settling within the loop delay | 0.5 LSB | slow | 0.0080 LSB | settling |
-| Top-plate droop from the sampling edge through a conversion | 0.5 LSB | fast | 0.263 LSB | droop |
-| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.032, 0.078, 0.080 LSB | tracking |
-| Fitted aperture delay | 3 ns | tt, slow, fast | 0.90, 2.15, 0.90 ns | tracking |
-| Largest bootstrap terminal-pair voltage | 1.1 VDD | tt, slow, fast | 1.072, 1.060, 1.054 VDD | tracking |
+| MSB settling within the loop delay | 0.5 LSB | slow | 0.0225 LSB | settling |
+| Top-plate droop from the sampling edge through a conversion | 0.5 LSB | fast | 0.269 LSB | droop |
+| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.031, 0.081, 0.084 LSB | tracking |
+| Fitted aperture delay | 3 ns | tt, slow, fast | 0.89, 2.14, 0.90 ns | tracking |
+| Largest bootstrap terminal-pair voltage | 1.1 VDD | tt, slow, fast | 1.073, 1.060, 1.056 VDD | tracking |
 | Comparator noise, estimate from .noise | 300 uV | tt, slow, fast | 213, 162, 277 uV | comparator_noise |
-| BITCLK after DECP settles | at least 0.3 ns | tt, slow, fast | 0.68, 0.89, 0.58 ns | comparator_loop |
-| DECP held after the register clock | at least 0.3 ns | tt, slow, fast | 0.82, 1.70, 0.57 ns | comparator_loop |
+| DECP settled before its latch's gate made_q[k] | at least 0.3 ns | tt, slow, fast | 0.69, 1.02, 0.52 ns | comparator_loop |
+| DECP still valid after made_q[k] rises | at least 0.3 ns | tt, slow, fast | 1.14, 1.94, 0.74 ns | comparator_loop |
+| CLKC edges other than one rise and one fall a cycle, 0.5 ns BITCLK pulses | 0 | tt | 0 | ready_loop |
 | VREFP current, UP and DN both high | 10 nA | tt, slow, fast | 0.00013, 0.000015, 0.0035 nA | switch |
 
-The comparator and the loop draw about 437 fJ and 327 fJ a cycle at tt (comparator_loop bench),
-about 0.9 uW together at 100 kS/s. The C1 weight on the extracted array is 186.4 LSB at tt
-(cdac_weights), against the nominal 192 LSB, because the array's wiring adds to C_T (its top-plate
-parasitic alone is 2.4% of C_T at tt). The weight row reconstructs with nominal weights, as a tester
-would before calibration. The model's four pairs are taken by the real-number model around the
-same logic, noiseless as the transistor transient is, on the run's own capacitances and the
-comparator's offset at the corner. At tt the model gives all eight halves bit for bit as the
-transistors do, with a comparator offset below the bisection's 20 uV step. The slow and fast
-figures were taken with the earlier Python procedure, which gives the same halves as the model
-when the offset is zero.
+The comparator and the loop draw about 440 fJ and 619 fJ a cycle at tt (comparator_loop bench),
+about 1.3 uW together at 100 kS/s. The C1 weight on the extracted array is 186.5 LSB at tt,
+against the nominal 192 LSB, because the array's wiring adds to C_T (its top-plate parasitic
+alone is 2.4% of C_T at tt). The weight row reconstructs with nominal weights, as a tester would
+before calibration. The model's four pairs are taken by the real-number model around the same
+logic, noiseless as the transistor transient is, on the run's own capacitances and the
+comparator's offset at the corner. At every corner the model's C1 weight equals the
+transistors' (0.000 LSB apart); the halves were not compared one by one.
 
 On four mismatch samples at tt (benches/mismatch.toml, schematic blocks with the extracted array)
 the C1 weight on transistors was 191.625, 191.750, 191.750 and 191.500 LSB against 190.750, 191.375,
@@ -250,33 +249,36 @@ reconstructed with nominal weights, errs by 0.54 to 0.55 LSB over a +-0.93 V swe
 The real-number model (model/ortolan_analog.sv) runs rtl/sar_logic.sv in Icarus and takes, at
 each corner and mismatch sample, the capacitances of the extracted array from an AC run, and the
 comparator's offset and .noise estimate from a run of the comparator alone. The figures below are
-from `signoff sim signoff/ortolan.toml model model_noise model_wide --corner tt,slow,fast
---samples 5` of 2026-12-23 on commit 02a014a, before the array was redrawn, except the first
-three rows, which are from `signoff sim signoff/ortolan.toml model --corner tt,slow,fast --samples 5`
-of 2026-12-24 on the redrawn array (commit bd3e53d). Each range covers the five fixed-seed samples
-of the corner.
+from `.ci/run` of 2026-12-24 on a clean clone of commit ebad34c (the model, model_noise and
+model_wide benches). Each range covers the five fixed-seed samples of the corner. The noise
+budget and the wider mismatch are run at tt only, the latter on the seeds of tt's samples.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Corrected DNL | 0.7 LSB | 0.29 to 1.03 LSB | 0.26 to 1.09 LSB | 0.23 to 1.13 LSB |
 | Corrected INL | 1.0 LSB | 0.30 to 0.75 LSB | 0.31 to 0.85 LSB | 0.32 to 0.80 LSB |
 | SNDR after weight measurement, 49.8 kHz | 57 dB | 59.28 to 60.61 dB | 59.84 to 60.84 dB | 59.28 to 60.25 dB |
-| SNDR with nominal weights | none | 50.87 to 51.14 dB | 51.52 to 51.79 dB | 50.08 to 50.35 dB |
-| DNL, INL with nominal weights | none | 1.00, 2.51 to 2.77 LSB | 1.00, 2.26 to 2.47 LSB | 1.00, 2.78 to 3.02 LSB |
-| Weight estimate against the array's AC weights | 0.25 LSB (project) | 0.030 to 0.038 LSB | 0.026 to 0.057 LSB | 0.032 to 0.047 LSB |
+| SNDR with nominal weights | none | 59.65 to 60.61 dB | 59.89 to 60.84 dB | 59.34 to 60.25 dB |
+| DNL, INL with nominal weights | none | 0.29 to 0.45, 0.30 to 0.52 LSB | 0.23 to 0.41, 0.31 to 0.56 LSB | 0.23 to 0.45, 0.32 to 0.54 LSB |
+| Weight estimate against the array's AC weights | 0.25 LSB (project) | 0.041 to 0.078 LSB | 0.035 to 0.060 LSB | 0.031 to 0.070 LSB |
 | Comparator offset at the samples | none | -1.75 to 4.40 mV | -1.85 to 4.13 mV | -1.94 to 7.29 mV |
-| SNDR with 750 uV comparator noise | below 57 dB (project) | 55.44 to 55.70 dB | 55.64 to 55.93 dB | 55.35 to 55.81 dB |
-| Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 1.00 to 1.12, 0.68 to 0.78 LSB | 1.00 to 1.18, 0.67 to 0.75 LSB | 1.00 to 1.19, 0.77 to 0.84 LSB |
-| Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 57.83 to 58.17, 50.62 to 51.65 dB | 58.07 to 58.30, 51.10 to 52.27 dB | 57.43 to 57.74, 50.04 to 50.83 dB |
+| SNDR with 750 uV comparator noise | below 57 dB (project) | 57.42 dB (not met) | not run | not run |
+| Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 0.83 to 1.12, 0.58 to 0.75 LSB | not run | not run |
+| Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 58.34 to 59.07, 52.79 to 57.69 dB | not run | not run |
 
 On the redrawn array the corrected DNL meets its limit in ten of the fifteen runs and misses
 in five (1.00 to 1.13 LSB, a missing code beside a doubled one). With each run's own array weights
 in place of the measured ones, every run gives the DNL of nominal weights (0.23 to 0.45 LSB), so
 the misses come from the weight estimate. Under the -0.5 dBFS sine only about 42 of C1's 256
-pairs stay inside the reach, its estimate errs by 0.03 to 0.06 LSB, and a run misses once the
-measured weights move a level more than half an LSB from the centre of its code
-(doc/notes/array-weights.md). The kit's MIM mismatch is about 0.28% a unit, so the correction
-removes mainly the array's systematic error. A model run costs 36 to 55 CPU-s.
+pairs stay inside the reach, its estimate errs by 0.03 to 0.08 LSB, and a run misses once the
+measured weights move a level across the boundary of its code (doc/notes/array-weights.md). In
+the six arrays that miss or nearly miss, ramp levels lie 0.011 to 0.035 LSB from a code boundary;
+twelve changes of the estimator, tried on the stored codes, hold no more runs, and in a Python
+estimate over the kit's spread about one array in ten misses even with exact weights
+(doc/notes/model-linearity.md, section 6). The kit's MIM mismatch is about 0.28% a unit, so the
+correction removes mainly the array's systematic error. With 750 uV of comparator noise the
+redrawn array's SNDR stays at 57.42 dB, so the noise level at the edge of the budget is still to
+be derived again.
 
 The model's top nodes hold the extracted array's own capacitance (678 fF at tt). The comparator's
 input capacitance, the switch junctions and the top-level wire loads are not in it, so the model's
