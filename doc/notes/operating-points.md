@@ -73,3 +73,9 @@ that sampling leaves (the leaking device was not traced). Started
 from zero with the ramp, they sit at VCM: kickback 7.08 mV common and
 0.475 mV differential, none left at the next clock (slow). No row reads
 these figures.
+
+The crossings were run again on the changed bench (`signoff sim benches/crossings.toml
+comparator_loop --corner slow,fast_low,slow_bcs,fast_wcs` of 2026-12-24 on commit b419902,
+schematic blocks): set-up 1.021, 0.710, 1.013 and 0.526 ns and hold 1.937, 1.053, 1.723 and
+0.832 ns, within 0.01 ns of the runs before the change (design note on the ready loop), with no
+wrong decision and no gmin or source stepping.
