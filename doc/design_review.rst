@@ -101,17 +101,24 @@ digitise its weight.
      - Weight bench (transistors against the same procedure on the CDAC's
        simulated weights); tests/test_weight_bench.py shows the blind
        procedure reads 192 for a C1 of 202 and code 12 reads 202.
+       `make c1-copy` (outside CI): on a copy with C1 drawn as 13 Cu the
+       transistor weight at tt moves from 192.000 to 208.000 LSB, 16 LSB,
+       and the model gives 208.000 LSB for the copy (schematic blocks,
+       extracted array, doc/notes/large-input-weights.md, section 7).
    * - 10
      - Floating plate turns a driver's channel on at large inputs
      - serious
      - No plate floats (first fix of the finding). The test-mode input is
        held near mid-scale (datasheet, weight measurement).
-     - Weight bench at tt, slow and fast. C1 pairs held at +0.93 V at fast
-       read 4.2 LSB away from charge balance, one decision of a half near the
-       edge of the reach gone the other way (doc/notes/large-input-weights.md,
-       schematic blocks, extracted array); -0.93 V at fast and both inputs
-       at ff, 1.08 V, 70 C read 4.196 to 4.342 LSB off alike. Pending
-       (weight_large_input).
+     - Weight bench at tt, slow and fast. `make large-input` (outside CI):
+       the earlier 4.2 LSB miss of C1 pairs at +-0.93 V was the bench's
+       charge balance, which left out the other blocks' 10.5 fF on each top
+       plate; no device is wrong and no plate charge carries over. With the
+       load, C1 pairs read 0.114 and 0.000 LSB from charge balance at fast
+       and 0.250 and 0.222 LSB at fast_low, C8 at mid-scale 0.000 LSB, each
+       miss a single decision within a hair of its threshold
+       (doc/notes/large-input-weights.md, schematic blocks with the earlier
+       ready loop, extracted array). Pending (weight_large_input).
    * - 11
      - Slope bias of a fixed pair order
      - moderate
@@ -122,8 +129,9 @@ digitise its weight.
      - moderate
      - Comparator design maximum 500 uV, limit 650 uV.
      - Comparator noise bench (213, 162 and 277 uV). Model with 750 uV of
-       comparator noise (project row noise_budget): SNDR 55.35 to 55.93 dB at
-       tt, slow and fast, below 57 dB.
+       comparator noise (project row noise_budget, tt): SNDR 57.42 dB on the
+       redrawn array (CI of ebad34c), not below 57 dB; before the redraw
+       55.35 to 55.93 dB. Pending (noise_budget).
    * - 13
      - C1 test-mode headroom
      - moderate
@@ -143,8 +151,8 @@ digitise its weight.
      - SNDR fallback wrong
      - moderate
      - Comparator acceptance limit 650 uV, design maximum 500 uV.
-     - As row 12: the 750 uV model run gives 55.35 to 55.93 dB (project row
-       noise_budget).
+     - As row 12: the 750 uV model run gives 57.42 dB at tt on the redrawn
+       array (project row noise_budget, pending).
    * - 16
      - Droop budget at fast capacitance
      - moderate
@@ -320,9 +328,12 @@ digitise its weight.
      - The measured capacitor returns to VCM with CONV_EN, two kit delay
        cells after the LSB-side reset has opened, and the first comparison
        waits for the loop's settling delay.
-     - Transistor test-mode run of C8 pairs at mid-scale at fast: 8.394 LSB
-       against 8.540 LSB by charge balance, seven of eight halves equal and
-       one a single LSB-level decision apart (doc/notes/large-input-weights.md).
+     - Transistor test-mode run of C8 pairs at mid-scale at fast
+       (`make large-input`, earlier ready loop): 7.606 LSB against 7.606 LSB
+       by charge balance with the other blocks' load on the top plates,
+       every half equal (doc/notes/large-input-weights.md). The NAND ready
+       loop starts the first comparison only after its go delay (design
+       note on the ready loop); no test-mode trace was made with it.
    * - 37
      - Code 12 missing from the port table
      - moderate
