@@ -105,6 +105,27 @@ large-input: all build/.python-packages
 mismatch: all build/.python-packages
 	signoff sim benches/mismatch.toml weight --corner tt --samples 3 -j 3 --out build/signoff/mismatch
 
+# Conversions after inputs at the pins' limits, at tt and fast, outside CI
+.PHONY: overrange
+
+overrange: all build/.python-packages
+	signoff sim benches/overrange.toml overrange --corner tt,fast -j 2 --out build/signoff/overrange
+
+# Weight bench at tt on the tree and on a copy with C1 drawn as 13 Cu, outside CI.
+# The copy's C1 weight must come out 16 LSB above the tree's.
+C1_COPY := build/c1_copy
+
+.PHONY: c1-copy
+
+c1-copy: all build/.python-packages $(LONG)
+	rm -rf $(C1_COPY)
+	mkdir -p $(C1_COPY)
+	tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(C1_COPY)
+	patch -d $(C1_COPY) -p1 < tests/cases/variant_c1_13cu.patch
+	$(MAKE) -C $(C1_COPY) all $(LONG)
+	signoff sim $(LONG) weight --corner tt --out build/signoff/c1_copy_tree
+	cd $(C1_COPY) && signoff sim $(LONG) weight --corner tt --out build/signoff/weight
+
 # Conversion control in Icarus: self-checking bench and reset test
 logic-bench: logic
 	signoff sim $(CONFIG) logic --corner tt --out build/signoff/logic

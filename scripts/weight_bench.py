@@ -18,8 +18,14 @@ import sar  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERSION_DECK = ROOT / "benches" / "conversion.sp"
+TOP_LEVEL = ROOT / "spice" / "ortolan_sar.spice"
 PAIRS = 4
 SKIP_C1 = 12
+
+# Floating nodes of the CDAC, and the nets of the top level held at their
+# values between two decisions while the load on those nodes is measured
+FLOATING = ("TOPP", "TOPN", "LSBP", "LSBN")
+HELD = {"VDD": "vdd", "VSS": "0", "VCM": "cm", "VINP": "cm", "VINN": "cm", "CLK": "0", "CLKC": "0", "RSTL": "0"}
 
 # Pair j holds mid-scale plus 1/8 LSB plus j quarter LSB, so no residue sits on a threshold.
 PAIR_INPUTS_LSB = [0.125 + 0.25 * pair for pair in range(PAIRS)]
@@ -177,6 +183,74 @@ def array_elements(netlist):
     return ports, elements
 
 
+def subcircuit_lines(path, name):
+    """Element lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+            continue
+        if not inside or not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            return lines
+        if words[0] == "+" and lines:
+            lines[-1] += " " + " ".join(words[1:])
+        elif words[0].startswith("+") and lines:
+            lines[-1] += " " + line.strip()[1:]
+        else:
+            lines.append(" ".join(words))
+    raise SystemExit(f"weight_bench: {path} holds no complete subcircuit {name}")
+
+
+def load_instances(top_level=TOP_LEVEL):
+    """Instances of the top level on the CDAC's floating nodes, the array itself left
+    out, with every net renamed for the load deck: held nets to their sources, the
+    floating nodes to their own names, and any other net to a node of its own."""
+    found = []
+    for line in subcircuit_lines(top_level, "ortolan_sar"):
+        words = line.split()
+        if words[0][0].upper() not in "XCR":
+            continue
+        values = [word for word in words[1:] if "=" not in word]
+        nets, model = (values[:-1], values[-1]) if words[0][0].upper() == "X" else (values[:2], None)
+        if model == "cdac_array" or not set(nets) & set(FLOATING):
+            continue
+        renamed = [HELD.get(net, net.lower() if net in FLOATING else f"load_{net.lower()}") for net in nets]
+        rest = words[1 + len(nets):]
+        found.append(" ".join([f"{words[0]}_load", *renamed, *rest]))
+    if not any("topp" in line.split() for line in found):
+        raise SystemExit(f"weight_bench: no instance of {top_level} loads TOPP besides the array")
+    return found
+
+
+def load_deck(header, netlist, instances, vcm):
+    """AC capacitance of the other blocks on each floating node, every node at VCM,
+    the sampling switches open and the comparator in reset, as between two decisions."""
+    nodes = [node.lower() for node in FLOATING]
+    lines = ["* cdac node loads", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", f"vcm cm 0 {vcm:.9g}"]
+    lines += [f"v{node} {node} 0 dc {vcm:.9g} ac 0" for node in nodes]
+    lines += instances + [".control"]
+    for node in nodes:
+        lines += [f"alter @v{node}[acmag] = 1",
+                  "ac lin 1 1meg 1meg",
+                  f"let load_{node} = -imag(i(v{node}))/(2*pi*1meg)",
+                  f"print load_{node}",
+                  f"alter @v{node}[acmag] = 0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def node_loads(text):
+    """{NODE: farads} from the load deck's log."""
+    found = {name.upper(): float(value) for name, value in re.findall(r"(?m)^load_(\w+)\s*=\s*(\S+)", text)}
+    if set(found) != set(FLOATING) or not all(0 <= value < 1e-12 for value in found.values()):
+        raise SystemExit(f"weight_bench: the load run gave no sound capacitance on every floating node: {found}")
+    return found
+
+
 def spice_number(text):
     scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text.lower())
@@ -278,6 +352,11 @@ def unit_capacitances(log_text):
     return units
 
 
+def corner_values(corner):
+    """(name, value) of every .param assignment in the corner's lines."""
+    return re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)", "\n".join(corner))
+
+
 def run(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -317,6 +396,14 @@ def main():
     for k, weight in enumerate(weights, start=1):
         print(f"cdac_w{k} = {weight:.4f}")
 
+    # load of the other blocks on the floating nodes
+    vcm = float(dict(corner_values(corner)).get("vcm", "nan"))
+    if not np.isfinite(vcm):
+        raise SystemExit("weight_bench: the header sets no vcm")
+    loads = node_loads(run(load_deck(header, netlist, load_instances(), vcm), "node_loads", folder))
+    for node, value in loads.items():
+        print(f"load_{node.lower()}_ff = {value * 1e15:.3f}")
+
     # test mode on transistors
     inputs = [pair_inputs[0]] + [x for x in pair_inputs for _ in range(2)]
     settings = [f".param vd{index}={x * sar.LSB:.9g}" for index, x in enumerate(inputs)]
@@ -335,6 +422,14 @@ def main():
     for k, weight in enumerate(weights, start=1):
         print(f"run_w{k} = {weight:.4f}")
     print(f"array_check_lsb = {np.max(np.abs(weights - ac_weights)):.4f}")
+
+    # The sampling switches, the comparator and the wiring add about 2% to each top
+    # plate, so every step of the macro is that much smaller than the array's own.
+    # Charge balance takes them in, or a half near the reach reads a decision apart.
+    elements = elements + [(f"load_{node.lower()}", node, "VSS", value) for node, value in loads.items()]
+    weights = network_weights(ports, elements, units, step)
+    for k, weight in enumerate(weights, start=1):
+        print(f"macro_w{k} = {weight:.4f}")
     wave = sar.read_wrdata(folder / "conversion.dat", conversion_post.OUTPUTS + ["v(clk)", "v(done)", "v(vsp)", "v(vsn)", "v(vdd)", "v(test_sign)"])
     records = conversion_post.conversions(wave)
     if len(records) != 1 + 2 * PAIRS:
@@ -342,7 +437,7 @@ def main():
 
     print(f"test_sign_changes = {conversion_post.sign_changes_while_done(wave)}")
 
-    # Both sets of pairs are reconstructed on the CDAC's own weights, so a pair
+    # Both sets of pairs are reconstructed on the macro's own weights, so a pair
     # that leaves the reach saturates alike in both and only lost charge shows.
     pairs = transistor_pairs(records)
     transistor = pair_differences(pairs, options.code, weights)

@@ -64,6 +64,14 @@ def test_deck_body_drops_kit_and_cells(tmp_path):
     assert body.strip().endswith("r1 a b 1")
 
 
+def test_deck_body_names_the_project_root(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.control\nshell sh $ROOT/scripts/tool.sh out.txt\n.endc\n.end\n")
+    body = weight_bench.body_of(deck)
+    assert "$ROOT" not in body
+    assert f"shell sh {weight_bench.ROOT}/scripts/tool.sh out.txt" in body
+
+
 @pytest.mark.parametrize("c8", [7.5, 8.0, 8.6])
 def test_c8_weight_is_recovered_with_c8_in_the_conversion(c8):
     weights = sar.NOMINAL_WEIGHTS.copy()
@@ -164,3 +172,63 @@ def test_inner_node_to_ground_takes_its_share():
 def test_unit_without_a_value_fails():
     with pytest.raises(KeyError):
         weight_bench.reduced_couplings(PORTS, [("xunit", "TOPP", "BP1", None)], {})
+
+
+# ------------------------------------------------------------------------------
+# Load of the other blocks on the floating nodes
+# ------------------------------------------------------------------------------
+
+TOP_LEVEL = """* top
+.subckt ortolan_sar VINP VINN VCM VDD VSS CLK
+xbootp VINP TOPP CLK VCM VDD VSS sar_bootstrap
+xarray TOPP TOPN LSBP LSBN BP1 BN1 VCM VSS cdac_array
+xcomp TOPP TOPN CLKC XP XN
++ DECP DECN VDD VSS comparator
+xwtopp TOPP VSS cparasitic C=3f
+xlogic CLK DECP VDD VSS sar_logic
+.ends ortolan_sar
+"""
+
+
+def test_load_instances_are_the_blocks_on_the_floating_nodes(tmp_path):
+    (tmp_path / "top.spice").write_text(TOP_LEVEL)
+    found = weight_bench.load_instances(tmp_path / "top.spice")
+    assert found == ["xbootp_load cm topp 0 cm vdd 0 sar_bootstrap",
+                     "xcomp_load topp topn 0 load_xp load_xn load_decp load_decn vdd 0 comparator",
+                     "xwtopp_load topp 0 cparasitic C=3f"]
+
+
+def test_a_top_level_with_nothing_on_topp_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(TOP_LEVEL.replace("TOPP", "OTHER"))
+    with pytest.raises(SystemExit):
+        weight_bench.load_instances(tmp_path / "top.spice")
+    (tmp_path / "open.spice").write_text(TOP_LEVEL.replace(".ends ortolan_sar\n", ""))
+    with pytest.raises(SystemExit):
+        weight_bench.load_instances(tmp_path / "open.spice")
+
+
+def test_node_loads_are_read_in_farads():
+    text = "load_topp = 1.05e-14\nload_topn = 1.07e-14\nload_lsbp = 9.1e-16\nload_lsbn = 8.9e-16\n"
+    assert weight_bench.node_loads(text) == {"TOPP": 1.05e-14, "TOPN": 1.07e-14, "LSBP": 9.1e-16, "LSBN": 8.9e-16}
+
+
+@pytest.mark.parametrize("text", ["load_topp = 1.05e-14\nload_topn = 1.07e-14\nload_lsbp = 9.1e-16\n",
+                                  "load_topp = -1.05e-14\nload_topn = 1.07e-14\nload_lsbp = 9.1e-16\nload_lsbn = 9e-16\n",
+                                  "load_topp = nan\nload_topn = 1.07e-14\nload_lsbp = 9.1e-16\nload_lsbn = 9e-16\n"])
+def test_a_missing_or_unsound_load_fails(text):
+    with pytest.raises(SystemExit):
+        weight_bench.node_loads(text)
+
+
+def test_a_top_plate_load_shrinks_every_weight_alike(tmp_path):
+    weights = np.array([512.0, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1])
+    units = ideal_array(tmp_path / "array.spice", weights)
+    ports, elements = weight_bench.array_elements(tmp_path / "array.spice")
+    bare = weight_bench.network_weights(ports, elements, units, 1.0)
+    # 20.5 fF more on P and 20 fF more on N than the bare array
+    loaded = weight_bench.network_weights(ports, elements + [("lp", "TOPP", "VSS", 20e-15), ("ln", "TOPN", "VSS", 20e-15)],
+                                          units, 1.0)
+    total = weights.sum() + 1.0
+    expected = (0.5 / (total + 20.5) + 0.5 / (total + 20)) * weights / sar.LSB
+    assert loaded == pytest.approx(expected, rel=1e-9)
+    assert loaded / bare == pytest.approx(np.full(11, loaded[0] / bare[0]), rel=1e-12)

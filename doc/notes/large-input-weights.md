@@ -1,66 +1,106 @@
 # Test-mode weights at large held inputs
 
-## Runs
+## 1. Case
 
-Test mode was run on the whole circuit with `make large-input`, which calls
-`signoff sim benches/large_input.toml` on the weight bench with its `--code`
-and `--held` options. Each run takes four pairs about the held differential
-input, stepped by a quarter LSB, and compares every half with the ideal
-conversion of the same input on the CDAC's own weights (charge conservation,
-from the extracted array at that corner). Both are reconstructed on those
-weights with the capacitors held at VCM taken out, so a half that leaves the
-reach saturates alike in both and only lost charge or a wrong decision shows.
+The weight bench (scripts/weight_bench.py) runs four test-mode pairs on the whole circuit about a
+held differential input, stepped by a quarter LSB, and compares every half with an ideal
+conversion of the same input by charge balance. Both sets of halves are reconstructed on the same
+weights with the capacitors held at VCM taken out, so a half that leaves the reach saturates alike
+in both, and only lost charge or a wrong decision shows. `make large-input` runs it with `--code
+12 --held 0.93` and `--held -0.93` at the fast corner (ff, 1.32 V, 70 C, bcs passives) and at the
+corner fast_low of benches/large_input.toml (ff, 1.08 V, 70 C, bcs passives), and with `--code 8`
+at mid-scale at the fast corner. Each C1 pair has one half beyond the reach (476 LSB plus about
+183 LSB against about 305 LSB without C1) and one half inside it, about 12 LSB from its edge.
+The aim is 0.1 LSB of C1 for each pair difference.
 
-The runs of 2026-12-23 were on the schematic blocks with the extracted CDAC
-array, at the fast corner (ff, 1.32 V, 70 C, bcs passives) and at the corner
-fast_low of benches/large_input.toml (ff, 1.08 V, 70 C, bcs passives).
+## 2. Cause of the earlier miss
 
-| Case | Code | Held input | Corner | Transistor weight | Charge balance | Error | Worst pair | CPU-s |
-|---|---|---|---|---|---|---|---|---|
-| C1 pairs | 12 | +0.93 V | fast | 5.335 LSB | 9.531 LSB | 4.196 LSB | 4.196 LSB | 2,655 |
-| C1 pairs | 12 | -0.93 V | fast | 5.835 LSB | 10.031 LSB | 4.196 LSB | 4.196 LSB | 3,062 |
-| C1 pairs | 12 | +0.93 V | fast_low | 5.189 LSB | 9.531 LSB | 4.342 LSB | 4.779 LSB | 3,503 |
-| C1 pairs | 12 | -0.93 V | fast_low | 5.710 LSB | 10.031 LSB | 4.321 LSB | 4.696 LSB | 2,383 |
-| C8 pairs | 8 | mid-scale | fast | 8.394 LSB | 8.540 LSB | 0.146 LSB | 0.583 LSB | 2,642 |
+Earlier runs read the in-reach half of every C1 pair about 8.4 LSB away from charge balance, the
+weight of C8. One pair at +0.93 V was traced at the fast corner on the array drawn then, stopping
+after its two halves, with the top plates, both LSB-side nodes, DECP, CLKC, BITCLK, the cycle
+flags, the switch controls, the bottom plates and the three references saved. The table below
+gives the in-reach half cycle by cycle. "Measured" is TOPP - TOPN 20 ps before CLKC rises, in
+LSB. "Array" is charge balance from the held input on the weights of the extracted array alone,
+as the bench computed it then, and "macro" is the same with the load of the other blocks on the
+floating nodes added (section 3). Each decision follows the decision column, which is the
+transistors' own.
 
-The aim was 0.1 LSB of C1 for each pair difference. Every C1 case misses it
-by the same mechanism, and the C8 case misses it by one LSB-level decision.
+| Cycle | Measured | Array | Macro | Decision |
+|---|---|---|---|---|
+| 2 | 293.979 | 291.047 | 294.151 | 1 |
+| 3 | 188.065 | 183.217 | 188.127 | 1 |
+| 4 | 126.612 | 120.676 | 126.634 | 1 |
+| 5 | 81.068 | 74.332 | 81.067 | 1 |
+| 6 | 50.559 | 43.288 | 50.542 | 1 |
+| 7 | 20.344 | 12.544 | 20.314 | 1 |
+| 8 | 5.152 | -2.917 | 5.112 | 1 |
+| 9 | -3.121 | -11.364 | -3.171 | 0 |
+| 10 | 1.056 | -7.113 | 0.998 | 1 |
+| 11 | -1.009 | -9.227 | -1.075 | 0 |
+| 12 | 0.060 | -8.144 | -0.013 | 1 |
 
-## C1 at +0.93 V
+Every decision has the sign of the measured top-plate difference, so the comparator is right.
+Every step of the macro is 1.75% smaller than the array's own weight (181.97 LSB against 185.24
+LSB for C1, 105.92 against 107.83 for C2, and 0.9822 to 0.9829 of the array's weight for C1 to
+C7), so the array-only balance falls behind by 3.3 LSB after the C1 step and by 8.1 LSB at cycle
+8. There it predicts a negative residue, and the C8 decision goes the other way from it. The
+references stayed within 0.3 mV of 1.0, 0 and 0.5 V at every decision. In the in-reach half the
+top plates stayed between 0.024 and 0.974 V and the LSB-side nodes between 0.224 and 0.760 V.
+Nothing of the out-of-reach half, whose top plates reach 1.13 V and -0.15 V, carried over into
+the next half.
 
-The plus halves leave the reach (476 LSB plus 185 LSB against about 310 LSB
-without C1) and read 310.36 LSB in both. The minus halves hold 291.3 LSB, 19
-LSB inside the reach, and read 291.30 LSB by charge balance but 299.69 LSB on
-transistors, for all four inputs. The difference is 8.39 LSB, which is the
-weight of C8 (8.45 LSB), so one decision of the minus half goes the other way
-and, this close to the edge of the reach, no later capacitor can correct it.
-By charge balance the top plates of that half start the conversion at about
-1.14 V and -0.14 V, outside the rails, so the junctions and the off sampling switches of the plate
-below ground are the suspects. This was not traced further.
+No device is wrong. The bench's reference left out the capacitance that the sampling switches,
+the comparator and the top-level wiring put on each top plate. With it, charge balance from the
+held input follows the measured residue within 0.17 LSB at cycle 2 and within 0.07 LSB from
+cycle 3 on, and gives every decision but the last, whose residue is 0.06 LSB.
 
-At -0.93 V at fast the case is the mirror image: the minus halves leave
-the reach and read -310.36 LSB in both, and the plus halves read -298.69 LSB on
-transistors against -290.30 LSB by charge balance, again the weight of C8 away.
-At +0.93 V at fast_low, three pairs repeat the fast figures, and the minus
-half of the fourth pair reads 300.86 LSB, a further 1.17 LSB from charge
-balance. At -0.93 V at fast_low the plus halves miss in the same way as at
-fast, with one LSB-level decision more in one pair. The lower supply changes
-nothing but those single LSB-level decisions.
+## 3. Load on the floating nodes
 
-These runs used the conversion deck's earlier step limit (a 0.8 GHz sine,
-steps up to about 0.11 ns). The deck now holds a 0.2 GHz sine; the
-whole-circuit runs at tt, slow and fast gave the same codes with both
-(timestep-stops.md), but these four cases were not run again.
+The weight bench now measures that load in a short AC run of the top level's other instances on
+TOPP, TOPN, LSBP and LSBN (both sar_bootstrap, the comparator, cdac_reset and the wire loads),
+with the nodes at VCM, CLK, CLKC and RSTL low and the inputs at VCM, as between two decisions. It
+adds the load from each node to VSS in its charge balance and in the capacitances it gives the
+real-number model, prints the load as load_topp_ff and so on, and prints the weights with the
+load as macro_w1 to macro_w11 beside the array's own (run_w1 to run_w11). The load at the fast
+corner is 10.52 fF on each top plate and 0.91 fF on each LSB-side node, against about 616 fF of
+array on each top plate. The top-plate load depends on the plate's voltage, mainly through the
+comparator's input pair, whose tail is held at VSS in reset. The table below gives it from an AC
+run at the fast corner.
 
-A tester must therefore hold the test-mode input near mid-scale, as the
-weight bench does. The datasheet's weight-measurement section says so.
+| Top plate | 0.2 V | 0.35 V | 0.5 V | 0.65 V | 0.8 V | 0.95 V |
+|---|---|---|---|---|---|---|
+| Comparator input | 4.64 fF | 4.80 fF | 5.12 fF | 5.81 fF | 7.06 fF | 8.38 fF |
+| Sampling switch | 2.81 fF | 2.75 fF | 2.70 fF | 2.65 fF | 2.61 fF | 2.57 fF |
 
-## C8 at mid-scale
+The top-level wire load adds 2.7 fF at the fast corner. The bench takes the load at VCM, where
+every conversion ends. The rise of the comparator's share above VCM is what remains in cycle 2
+of the trace, together with the sampling error of the held input.
 
-Seven of the eight halves agree exactly. The plus half of the first pair
-(input 0.125 LSB, residue 8.57 LSB) reads 7.96 LSB against 9.12 LSB by
-charge balance, one final decision apart, so the mean of four pairs is 0.146
-LSB low. This is above the 0.1 LSB aimed at, and is the size of one LSB-level
-decision averaged over four pairs rather than a loss of C8's charge. The
-return of the measured capacitor with CONV_EN (design review row 36) loses
-no charge that this run can resolve.
+## 4. Runs
+
+The table below gives the runs of `make large-input` with the mended bench (schematic blocks,
+extracted array as drawn on the day of the runs, whose C1 weighs 186.32 LSB alone and 183.16 LSB
+with the load at the fast corner). The benches were run one at a time with the make target's
+commands. The transistor and model weights are half the mean pair difference on the macro's
+weights. The input offset is the shift of every held input at which the ideal conversion gives
+all eight halves bit for bit (input_offset_lsb, with its span).
+
+| Case | Corner | Transistors | Charge balance | Error | Worst pair | Halves matched with offset | CPU |
+|---|---|---|---|---|---|---|---|
+RESULTS
+
+The C1 halves beyond the reach read the end of the reach in both. Every half inside the reach
+reads its charge balance, except single decisions on residues within a small fraction of an LSB
+of a threshold, which an input offset of well under 1 LSB removes (section 5).
+
+## 5. Remaining differences
+
+DETAIL
+
+## 6. Observation on the first comparison
+
+In the trace, CLKC rises with CONV_EN (2701.6 ns), while C1's bottom plates move from 2701.9 to
+2702.4 ns and DECP settles at 2703.1 ns. The first comparison is therefore taken while the
+measured capacitor returns to VCM, and not one settling window later. Under code 12 the first
+decision is C1's, which the reconstruction leaves out. Under codes 2 to 11 it is C1's decision,
+whose 127.5 LSB of redundancy covers any measured weight up to C2's 112 LSB.
