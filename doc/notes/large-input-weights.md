@@ -78,24 +78,49 @@ of the trace, together with the sampling error of the held input.
 
 ## 4. Runs
 
-The table below gives the runs of `make large-input` with the mended bench (schematic blocks,
-extracted array as drawn on the day of the runs, whose C1 weighs 186.32 LSB alone and 183.16 LSB
-with the load at the fast corner). The benches were run one at a time with the make target's
-commands. The transistor and model weights are half the mean pair difference on the macro's
-weights. The input offset is the shift of every held input at which the ideal conversion gives
-all eight halves bit for bit (input_offset_lsb, with its span).
+The table below gives the runs of `make large-input` with the mended bench, on schematic blocks
+and the extracted array. The benches were run one at a time with the make target's commands. The
+array was being redrawn at the time, so the first two runs have C1 at 186.32 LSB alone (183.16
+LSB with the load) and the last three C1 at 185.88 LSB (182.74 LSB). "Transistors" and "charge
+balance" are half the mean pair difference on the macro's weights. For the C1 pairs this is not
+C1's weight, because one half of each pair saturates. The offset is the shift of every held
+input at which charge balance gives all eight halves bit for bit (input_offset_lsb), and the
+aim is 0.1 LSB for each pair.
 
-| Case | Corner | Transistors | Charge balance | Error | Worst pair | Halves matched with offset | CPU |
+| Case | Corner | Transistors | Charge balance | Error | Worst pair | Offset for 8 of 8 halves | Run time |
 |---|---|---|---|---|---|---|---|
-RESULTS
+| C1, +0.93 V | fast | 5.635 LSB | 5.749 LSB | 0.114 LSB | 0.455 LSB | +0.14 LSB | 2,410 s |
+| C1, -0.93 V | fast | 6.249 LSB | 6.249 LSB | 0.000 LSB | 0.000 LSB | +0.06 LSB | 1,858 s |
+| C1, +0.93 V | fast_low | 4.871 LSB | 5.121 LSB | 0.250 LSB | 0.500 LSB | +0.45 LSB | 2,377 CPU-s |
+| C1, -0.93 V | fast_low | 5.357 LSB | 5.579 LSB | 0.222 LSB | 0.445 LSB | -0.48 LSB | 2,294 CPU-s |
+| C8, mid-scale | fast | 7.606 LSB | 7.606 LSB | 0.000 LSB | 0.000 LSB | -0.03 LSB | 2,872 CPU-s |
 
-The C1 halves beyond the reach read the end of the reach in both. Every half inside the reach
-reads its charge balance, except single decisions on residues within a small fraction of an LSB
-of a threshold, which an input offset of well under 1 LSB removes (section 5).
+The first two run times are ngspice's own analysis time, which this build measures on the wall
+clock, on a machine loaded about twice over, so their CPU time is lower and was not measured. The
+last three are CPU seconds read from /proc by the deck. The earlier runs with the array-only
+balance gave 4.196 LSB at fast and 4.321 to 4.342 LSB at fast_low for the same C1 cases, and
+0.146 LSB for C8.
+
+The C1 halves beyond the reach read the end of the reach in both. C8 at mid-scale and C1 at
+-0.93 V at the fast corner agree bit for bit. The 0.1 LSB aim is met in those two cases and missed
+in the other three, each time by single decisions near the end of the conversion (section 5).
 
 ## 5. Remaining differences
 
-DETAIL
+At +0.93 V at the fast corner, the in-reach half of the fourth pair reads 294.334 LSB against
+293.424 LSB. Charge balance puts its residue at 293.875 LSB, 0.004 LSB below the threshold
+between the two codes, so a shift of the input by less than 0.01 LSB decides it. The other three
+pairs agree.
+
+At fast_low the in-reach halves read about 0.45 LSB farther from mid-scale at both signs
+(offsets of +0.45 and -0.48 LSB), which is a gain of 0.15% on the 293 LSB that the half
+converts, or 0.9 mV at the input. The pairs whose residue lies within that distance of a
+threshold read 0.5 LSB apart. Whether the shift comes from the sampling at 1.08 V or from the
+voltage dependence of the load (section 3) was not traced. In the fast trace the two together
+came to 0.17 LSB at cycle 2.
+
+No lost charge and no wrong decision remain. A tester's estimator drops every pair with a half
+beyond the reach, so none of these halves reaches a stored weight.
 
 ## 6. Observation on the first comparison
 
