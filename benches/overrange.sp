@@ -84,10 +84,14 @@ rtc0  tc0s  tc0   200
 * just after CLKC rises holds a whole decision, the iterate of the latches and
 * gates behind DECP runs to kilovolts, and the model's gate currents overflow to
 * NaN (design note on the timestep stops). While CONV_EN is high this load
-* follows a 0.2 GHz sine, which holds the steps below about 0.42 ns, short of the
-* 0.61 ns step of the fatal stop; it only senses CONV_EN.
+* follows a 0.2 GHz sine, which holds the steps below about 0.42 ns. Steps that
+* long still stopped runs inside a regeneration, so while CLKC is high a second
+* load follows a 0.8 GHz sine and holds them below about 0.11 ns. Both only
+* sense their nets.
 bstep step 0 v = v(xdut.conv_en) * sin(1.2566e9 * time)
 cstep step 0 1p
+bstepc stepc 0 v = v(xdut.clkc) * sin(5.0265e9 * time)
+cstepc stepc 0 1p
 
 * ------------------------------------------------------------------------------
 * Macro and its pin loads
