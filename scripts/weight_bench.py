@@ -159,20 +159,36 @@ def cdac_deck(header, netlist, step):
     return "\n".join(lines) + "\n"
 
 
-def array_elements(netlist):
-    """Unit instances and fixed capacitors of the cdac_array subcircuit: [(name, node, node, farads or None)]."""
-    lines, inside = [], False
-    for line in Path(netlist).read_text().split("\n"):
-        words = line.split()
-        if words[:2] == [".subckt", "cdac_array"]:
-            inside, ports = True, words[2:]
+def netlist_lines(path):
+    """Words of each line of a netlist, continuation lines joined, comments and blank lines left out."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        text = line.strip()
+        if not text or text.startswith("*"):
             continue
-        if inside and words and words[0].lower() == ".ends":
-            break
-        if inside and words:
-            lines.append(words)
-    if not inside:
-        raise SystemExit("weight_bench: the netlist holds no cdac_array")
+        if text.startswith("+") and lines:
+            lines[-1] += text[1:].split()
+        else:
+            lines.append(text.split())
+    return lines
+
+
+def subcircuit(path, name):
+    """Ports and element lines (as words) of one subcircuit of a netlist."""
+    lines = netlist_lines(path)
+    starts = [index for index, words in enumerate(lines) if [word.lower() for word in words[:2]] == [".subckt", name.lower()]]
+    if not starts:
+        raise SystemExit(f"weight_bench: {path} holds no subcircuit {name}")
+    for end in range(starts[0] + 1, len(lines)):
+        if lines[end][0].lower() == ".ends":
+            return lines[starts[0]][2:], lines[starts[0] + 1:end]
+    raise SystemExit(f"weight_bench: {path} holds no complete subcircuit {name}")
+
+
+def array_elements(netlist):
+    """Ports of the cdac_array subcircuit, and its unit instances and fixed capacitors:
+    [(name, node, node, farads or None)]."""
+    ports, lines = subcircuit(netlist, "cdac_array")
     elements = []
     for words in lines:
         kind = words[0][0].upper()
@@ -183,34 +199,12 @@ def array_elements(netlist):
     return ports, elements
 
 
-def subcircuit_lines(path, name):
-    """Element lines of one subcircuit, continuation lines joined."""
-    lines, inside = [], False
-    for line in Path(path).read_text().split("\n"):
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-            continue
-        if not inside or not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".ends":
-            return lines
-        if words[0] == "+" and lines:
-            lines[-1] += " " + " ".join(words[1:])
-        elif words[0].startswith("+") and lines:
-            lines[-1] += " " + line.strip()[1:]
-        else:
-            lines.append(" ".join(words))
-    raise SystemExit(f"weight_bench: {path} holds no complete subcircuit {name}")
-
-
 def load_instances(top_level=TOP_LEVEL):
     """Instances of the top level on the CDAC's floating nodes, the array itself left
     out, with every net renamed for the load deck: held nets to their sources, the
     floating nodes to their own names, and any other net to a node of its own."""
     found = []
-    for line in subcircuit_lines(top_level, "ortolan_sar"):
-        words = line.split()
+    for words in subcircuit(top_level, "ortolan_sar")[1]:
         if words[0][0].upper() not in "XCR":
             continue
         values = [word for word in words[1:] if "=" not in word]

@@ -139,6 +139,22 @@ def test_a_netlist_without_the_array_fails(tmp_path):
     (tmp_path / "other.spice").write_text(".subckt other A B\nC1 A B 1f\n.ends\n")
     with pytest.raises(SystemExit):
         weight_bench.array_elements(tmp_path / "other.spice")
+    (tmp_path / "open.spice").write_text(".subckt cdac_array TOPP TOPN\nC1 TOPP TOPN 1f\n")
+    with pytest.raises(SystemExit):
+        weight_bench.array_elements(tmp_path / "open.spice")
+
+
+def test_continued_lines_read_as_one(tmp_path):
+    # xschem breaks the port list after BN10, as in the project's own netlist
+    ideal_array(tmp_path / "array.spice", np.array([512.0, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1]))
+    one_line = weight_bench.array_elements(tmp_path / "array.spice")
+    text = (tmp_path / "array.spice").read_text()
+    text = text.replace(" BN11 VCM VSS\n", "\n+ BN11 VCM VSS\n", 1)
+    text = text.replace("CPW TOPP VSS 0.5f", "CPW TOPP\n* wiring\n+VSS 0.5f")
+    (tmp_path / "split.spice").write_text(text)
+    ports, elements = weight_bench.array_elements(tmp_path / "split.spice")
+    assert ports[-3:] == ["BN11", "VCM", "VSS"] and len(ports) == 28
+    assert (ports, elements) == one_line
 
 
 # ------------------------------------------------------------------------------
