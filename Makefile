@@ -114,17 +114,22 @@ overrange: all build/.python-packages
 # Weight bench at tt on the tree and on a copy with C1 drawn as 13 Cu, outside CI.
 # The copy's C1 weight must come out 16 LSB above the tree's.
 C1_COPY := build/c1_copy
+C1_LOG  := spec/weight/tt/command.log
 
 .PHONY: c1-copy
 
+# Both weight runs miss the pending weight_cpu row, so their exit status is
+# ignored. weight_move.py fails when either run gave no C1 figures.
 c1-copy: all build/.python-packages $(LONG)
 	rm -rf $(C1_COPY)
 	mkdir -p $(C1_COPY)
 	tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(C1_COPY)
 	patch -d $(C1_COPY) -p1 < tests/cases/variant_c1_13cu.patch
 	$(MAKE) -C $(C1_COPY) all $(LONG)
-	signoff sim $(LONG) weight --corner tt --out build/signoff/c1_copy_tree
-	cd $(C1_COPY) && signoff sim $(LONG) weight --corner tt --out build/signoff/weight
+	cd $(C1_COPY) && signoff run signoff/cdac_array.toml --only drc,lvs
+	-signoff sim $(LONG) weight --corner tt --out build/signoff/c1_copy_tree
+	-cd $(C1_COPY) && signoff sim $(LONG) weight --corner tt --out build/signoff/weight
+	$(PYTHON) scripts/weight_move.py build/signoff/c1_copy_tree/$(C1_LOG) $(C1_COPY)/build/signoff/weight/$(C1_LOG)
 
 # Conversion control in Icarus: self-checking bench and reset test
 logic-bench: logic
