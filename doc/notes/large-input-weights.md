@@ -63,7 +63,7 @@ adds the load from each node to VSS in its charge balance and in the capacitance
 real-number model, prints the load as load_topp_ff and so on, and prints the weights with the
 load as macro_w1 to macro_w11 beside the array's own (run_w1 to run_w11). The load at the fast
 corner is 10.52 fF on each top plate and 0.91 fF on each LSB-side node, against about 616 fF of
-array on each top plate. The top-plate load depends on the plate's voltage, mainly through the
+array on each top plate, and at tt it is 10.85 fF and 0.92 fF. The top-plate load depends on the plate's voltage, mainly through the
 comparator's input pair, whose tail is held at VSS in reset. The table below gives it from an AC
 run at the fast corner.
 
@@ -79,7 +79,7 @@ of the trace, together with the sampling error of the held input.
 ## 4. Runs
 
 The table below gives the runs of `make large-input` with the mended bench, on schematic blocks
-and the extracted array. The benches were run one at a time with the make target's commands. The
+with the earlier ready loop (NOR detector and resistor delay) and the extracted array. The benches were run one at a time with the make target's commands. The
 array was being redrawn at the time, so the first two runs have C1 at 186.32 LSB alone (183.16
 LSB with the load) and the last three C1 at 185.88 LSB (182.74 LSB). "Transistors" and "charge
 balance" are half the mean pair difference on the macro's weights. For the C1 pairs this is not
@@ -129,3 +129,32 @@ In the trace, CLKC rises with CONV_EN (2701.6 ns), while C1's bottom plates move
 measured capacitor returns to VCM, and not one settling window later. Under code 12 the first
 decision is C1's, which the reconstruction leaves out. Under codes 2 to 11 it is C1's decision,
 whose 127.5 LSB of redundancy covers any measured weight up to C2's 112 LSB.
+
+The trace was made with the earlier ready loop. The loop with the NAND detector and the inverter
+chain raises CLKC only after the go delay that follows CONV_EN (design note on the ready loop),
+so its first comparison waits for the measured capacitor's return. No trace was made with it.
+
+## 7. Weight row with the load and with C1 of 13 Cu
+
+`make c1-copy` runs the weight bench at tt on the tree and on a copy in which C1 is drawn as
+13 Cu on each side (tests/cases/variant_c1_13cu.patch joins the dummy V of row 4 to C1). Its
+procedure is the weight row's, four C1 pairs about mid-scale reconstructed with nominal
+weights, and the model is the real-number model with the run's capacitances and the load of
+section 3. Both runs are on schematic blocks with the NAND ready loop and the extracted array,
+on commit 410eed5. The table below gives the figures.
+
+| Array | C1 alone | C1 with the load | Transistors | Model | Error | CPU time |
+|---|---|---|---|---|---|---|
+| Tree, C1 of 12 Cu | 186.44 LSB | 183.49 LSB | 192.000 LSB | 192.000 LSB | 0.000 LSB | 3,393 s |
+| Copy, C1 of 13 Cu | 196.08 LSB | 193.06 LSB | 208.000 LSB | 208.000 LSB | 0.000 LSB | 3,394 s |
+
+The transistor weight moves by 16.000 LSB, one unit of C1, and agrees with the model's in both
+runs, so the row can see a wrong C1. The pair differences on the macro's own weights move from
+183.518 to 193.066 LSB, equal to the charge balance in both runs. The last figures of the row at
+tt, 190.875 LSB against 190.875 LSB, were taken on the array as drawn before and on the earlier
+ready loop, so the change to 192.000 LSB is not the load's alone.
+
+In the copy, `signoff run signoff/cdac_array.toml` passes DRC, LVS and extraction. Its sweep
+error is 16.39 LSB at tt, slow and fast against 1.5 LSB, because nominal reconstruction takes C1
+as 192 LSB, and the configuration's layout fault no longer applies to the changed placement
+table. The verdict is therefore SIGNOFF FAIL, as expected for this copy.
