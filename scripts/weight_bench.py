@@ -132,6 +132,12 @@ def body_of(deck):
     return "\n".join(lines)
 
 
+def ac_point(source, magnitude, name, expression):
+    """Control lines of one 1 MHz AC run driven by a single source, printing one result."""
+    return [f"alter @{source}[acmag] = {magnitude}", "ac lin 1 1meg 1meg",
+            f"let {name} = {expression}", f"print {name}", f"alter @{source}[acmag] = 0"]
+
+
 def cdac_deck(header, netlist, step):
     """AC transfer from each bottom plate to the top nodes; a decision moves both sides by half the step."""
     plates = [f"BP{k}" for k in range(1, 12)] + [f"BN{k}" for k in range(1, 12)]
@@ -145,16 +151,8 @@ def cdac_deck(header, netlist, step):
     lines += [f"v{plate.lower()} {plate.lower()} cm dc 0 ac 0" for plate in plates]
     lines += [".control"]
     for k in range(1, 12):
-        lines += [f"alter @vbp{k}[acmag] = {step / 2:.9g}",
-                  "ac lin 1 1meg 1meg",
-                  f"let fall{k} = real(v(topp)-v(topn))",
-                  f"print fall{k}",
-                  f"alter @vbp{k}[acmag] = 0",
-                  f"alter @vbn{k}[acmag] = {step / 2:.9g}",
-                  "ac lin 1 1meg 1meg",
-                  f"let rise{k} = real(v(topn)-v(topp))",
-                  f"print rise{k}",
-                  f"alter @vbn{k}[acmag] = 0"]
+        lines += ac_point(f"vbp{k}", f"{step / 2:.9g}", f"fall{k}", "real(v(topp)-v(topn))")
+        lines += ac_point(f"vbn{k}", f"{step / 2:.9g}", f"rise{k}", "real(v(topn)-v(topp))")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -228,11 +226,7 @@ def load_deck(header, netlist, instances, vcm):
     lines += [f"v{node} {node} 0 dc {vcm:.9g} ac 0" for node in nodes]
     lines += instances + [".control"]
     for node in nodes:
-        lines += [f"alter @v{node}[acmag] = 1",
-                  "ac lin 1 1meg 1meg",
-                  f"let load_{node} = -imag(i(v{node}))/(2*pi*1meg)",
-                  f"print load_{node}",
-                  f"alter @v{node}[acmag] = 0"]
+        lines += ac_point(f"v{node}", "1", f"load_{node}", f"-imag(i(v{node}))/(2*pi*1meg)")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
