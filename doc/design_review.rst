@@ -334,28 +334,42 @@ digitise its weight.
        comparator_loop captured the decision in a flip-flop where the logic
        has a sg13g2_dllrq_1 latch
      - serious
-     - CLKC is to fall only once a replica of the cycle flag's register has
-       taken BITCLK and the delay chain has carried its stop edge, with
-       comparator_loop storing each decision in the logic's own latch cell.
-     - Pending (signoff/pending): the rebuilt loop is not yet in the design.
+     - Ready loop rebuilt: a NAND of the inverted decisions gives ready,
+       BITCLK sets a start register (the cycle flag's own sg13g2 flip-flop
+       cell), and CLKC falls only once the register's stop edge has crossed
+       a seven-inverter chain on kit MIM capacitors. comparator_loop stores
+       each decision in a sg13g2_dllrq_1 latch gated by a sg13g2_dfrbpq_1
+       flag, with the logic's decode load on the flag.
+     - comparator_loop (rows decision_lag and decision_hold, now at made_q):
+       set-up 0.69, 1.02 and 0.52 ns and hold 1.14, 1.94 and 0.74 ns at tt,
+       slow and fast, at least 0.52 and 0.74 ns at the crossings
+       (doc/notes/ready-loop.md). The planted BITCLK fault is caught at fast.
+       Whole circuit: conversion and weight in CI at three corners.
    * - 39
      - Settling delay lost in the revised loop: a stateless chain swallows or
        passes on a short BITCLK pulse
      - serious
-     - A register set by BITCLK is to start the inverter chain, and the
-       chain's output to clear it, so one pulse of any width gives one whole
-       delay.
-     - Pending (signoff/pending), as row 38.
+     - The start register is edge-triggered and is cleared by the chain's
+       own output, so one BITCLK pulse of any width gives one whole delay.
+     - benches/ready_loop.sp, driven by a 0.5 ns BITCLK pulse: one CLKC edge
+       a cycle and the whole delay (5.84, 10.59 and 3.89 ns at tt, slow and
+       fast); settling at slow on the extracted array 0.022 LSB
+       (doc/notes/ready-loop.md).
    * - 40
      - CPU budget rests on old figures
      - serious
      - The whole-circuit benches now read user plus system time from /proc;
        ngspice's own analysis time is wall-clock time in this build and
-       inflated every figure taken on a loaded machine. Idle steps of 10 ns
-       with the limit held at each CLK edge were tried and cut 7% of the
-       accepted points; they are not in the benches yet.
-     - cpu_s at every corner in CI (conversion_cpu and weight_cpu, pending);
-       doc/notes/whole-circuit-runs.md and doc/notes/timestep-stops.md.
+       inflated every figure taken on a loaded machine. A conversion holds
+       about 4,700 points, set by the truncation test on the circuit's own
+       edges rather than by the step limits. The decks now take ngspice's
+       truncation-error factor at 30 (two fifths fewer points, the same
+       codes), let the idle steps grow to 10 ns between 1 ns windows at the
+       CLK edges, and hold the CLKC limit at 1.2 GHz.
+     - cpu_s at every corner in CI. conversion_cpu and weight_cpu are out of
+       reach after three recorded attempts and stay pending with their best
+       figures; mosfet_count is no longer bounded by the plan
+       (doc/notes/whole-circuit-runs.md).
    * - 41
      - Low-range power target inconsistent with the power split
      - minor
@@ -383,9 +397,9 @@ digitise its weight.
      - Runs that stop on other inputs
      - serious
      - The stop falls inside a comparator regeneration whose steps grow past
-       0.3 ns. The conversion and weight decks add a step limit of about
-       0.11 ns while CLKC is high, beside the 0.2 GHz limit on CONV_EN.
+       0.3 ns. The conversion and weight decks hold the steps below 0.1 ns
+       while CLKC is high, beside the 0.2 GHz limit on CONV_EN.
      - make random-inputs: four of ten runs at tt and fast stopped with the
-       0.2 GHz limit alone; the two stopped tt sets rerun with the added limit
-       completed (doc/notes/timestep-stops.md). Pending: all five sets at
-       three corners.
+       0.2 GHz limit alone. With the committed deck the five sets run at tt,
+       slow and fast (doc/notes/whole-circuit-runs.md); pending until all
+       fifteen are recorded.
