@@ -109,6 +109,7 @@ mismatch: all build/.python-packages
 .PHONY: overrange
 
 overrange: all build/.python-packages
+	$(PYTHON) scripts/overrange_deck.py --out build/overrange
 	signoff sim benches/overrange.toml overrange --corner tt,fast -j 2 --out build/signoff/overrange
 
 # Weight bench at tt on the tree and on a copy with C1 drawn as 13 Cu, outside CI.

@@ -13,6 +13,7 @@ DECK = ROOT / "benches" / "conversion.sp"
 INPUTS = 8
 REACH_V = 0.93
 SETS = 5
+OFFSET_LSB = 0.37
 
 
 def held_inputs(seed, count=INPUTS, reach=REACH_V):
@@ -21,10 +22,17 @@ def held_inputs(seed, count=INPUTS, reach=REACH_V):
     return [round(float(value), 4) for value in values]
 
 
-def deck_with(text, inputs, depth):
-    """The conversion deck with its eight judged inputs replaced and its includes moved down."""
+def deck_with(text, inputs, depth, offsets=None):
+    """The conversion deck with its eight judged inputs replaced and its includes moved down.
+
+    Each input carries the conversion deck's offset of 0.37 LSB unless
+    offsets gives its own, in LSB.
+    """
     if len(inputs) != INPUTS:
         raise ValueError(f"{INPUTS} inputs needed, got {len(inputs)}")
+    offsets = [OFFSET_LSB] * INPUTS if offsets is None else list(offsets)
+    if len(offsets) != INPUTS:
+        raise ValueError(f"{INPUTS} offsets needed, got {len(offsets)}")
     params = [line for line in text.splitlines() if re.match(r"\.param vd[1-8]=", line)]
     if len(params) != INPUTS // 2:
         raise ValueError("the conversion deck holds no four lines of judged inputs")
@@ -34,7 +42,8 @@ def deck_with(text, inputs, depth):
             if line == params[0]:
                 for index in range(0, INPUTS, 2):
                     first, second = inputs[index], inputs[index + 1]
-                    lines.append(f".param vd{index + 1}={{{first:+.4f}+0.37*lsb}}  vd{index + 2}={{{second:+.4f}+0.37*lsb}}")
+                    lines.append(f".param vd{index + 1}={{{first:+.4f}+{offsets[index]:g}*lsb}}"
+                                 f"  vd{index + 2}={{{second:+.4f}+{offsets[index + 1]:g}*lsb}}")
             continue
         lines.append(line.replace("../", "../" * depth) if line.startswith(".include ../") else line)
     return "\n".join(lines) + "\n"

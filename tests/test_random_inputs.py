@@ -48,3 +48,23 @@ def test_config_names_each_deck():
     assert text.count("[[bench]]") == 2
     assert 'deck = "build/x/random_set2.sp"' in text
     assert 'include  = "signoff/ortolan.toml"' in text
+
+
+def test_offsets_of_each_input():
+    inputs = [0.5, -0.25, 1.0, -1.0, 0.1, -0.1, 0.3, -0.1]
+    offsets = [0.37, 0.37, 0.0, 0.0, 0.37, 0.37, 0.37, 0.37]
+    text = random_inputs.deck_with(DECK, inputs, 2, offsets)
+    assert ".param vd3={+1.0000+0*lsb}  vd4={-1.0000+0*lsb}" in text
+    assert ".param vd1={+0.5000+0.37*lsb}  vd2={-0.2500+0.37*lsb}" in text
+    with pytest.raises(ValueError):
+        random_inputs.deck_with(DECK, inputs, 2, offsets[:7])
+
+
+def test_overrange_deck_keeps_the_conversion_deck():
+    import overrange_deck
+    text = overrange_deck.overrange_deck(DECK, 1)
+    assert text.startswith("* overrange.sp - written by scripts/overrange_deck.py")
+    assert ".param vd3={+0.6600+0.37*lsb}  vd4={+1.0000+0*lsb}" in text
+    assert ".param vd5={-0.9300+0.37*lsb}  vd6={-1.0000+0*lsb}" in text
+    assert ".param vd0={0.37*lsb}" in text
+    assert ".include ../../spice" not in text
