@@ -86,7 +86,8 @@ This one passes the tests of the measurement scripts:
 in signoff/. The whole-circuit conversion and weight runs take 36 to 67 CPU-minutes each, and the
 project's CI took 3,649 s for commit 999b924. `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
-`make large-input`, `make mismatch` and `make crossings` run the cases that stay outside CI.
+`make large-input`, `make mismatch`, `make crossings`, `make random-inputs`, `make overrange` and
+`make c1-copy` run the cases that stay outside CI.
 `make logic-bench` and `make flow` run the logic's bench and its OpenROAD flow alone. The
 datasheet's plots are drawn by `python3 scripts/plots.py RUN/model_curves.npz --title TEXT` from
 a model bench run.
