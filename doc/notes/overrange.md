@@ -2,8 +2,9 @@
 
 ## 1. Case
 
-The overrange testbench (benches/overrange.sp) is the conversion testbench with other held
-inputs, so it keeps that testbench's sources, clock, pin loads, step limits and CPU reading.
+The overrange deck is the conversion deck with other held inputs, written by
+scripts/overrange_deck.py into build/overrange, so it keeps that deck's sources, clock, pin
+loads, step policy and CPU reading, and cannot drift from it.
 After the start-up conversion it converts the eight differential inputs below. The in-range
 inputs carry the conversion testbench's offset of 0.37 LSB. The inputs of +1.0 V and -1.0 V put
 VINP and VINN at the pins' limits of 0 V and 1.0 V, beyond the reach of about 0.95 V.
@@ -22,34 +23,39 @@ at tt and fast through benches/overrange.toml.
 ## 2. Results
 
 The runs are on schematic blocks with the extracted array and the ready loop with the NAND
-detector and the inverter chain. They used the make target's command one corner at a time, on
-commit 059bb1b. CPU time is the user and system time of ngspice, read from /proc. The table
-below gives the figures of each corner.
+detector and the inverter chain. `make overrange` of 2026-12-24 on commit a89cb2a, with the
+conversion deck's step policy of that commit (truncation-error factor 30, 1.2 GHz limit while
+CLKC is high, 10 ns idle steps), ran tt and fast side by side. CPU time is the user and system
+time of ngspice, read from /proc.
 
-| Corner | End-code misses | Recovery error | Code error, every in-range code | Gain | Offset | Reach | CPU time |
-|---|---|---|---|---|---|---|---|
-| tt | 0 of 2 | 0.393 LSB | 0.393 LSB | 1.0467 | -0.280 LSB | 0.954 V | 3,300 s |
-| fast | 0 of 2 | 0.080 LSB | 0.128 LSB | 1.0502 | +0.098 LSB | 0.951 V | 2,769 s |
+| Corner | End-code misses | Recovery error | Code error, every in-range code | Gain | Offset | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 0 of 2 | 0.239 LSB | 0.353 LSB | 1.0459 | -0.089 LSB | 2,094 s |
+| fast | 0 of 2 | 0.080 LSB | 0.128 LSB | 1.0502 | +0.098 LSB | 1,722 s |
 
-Both corners meet the case. The codes and their distance from the fitted line are given below.
+Both corners meet the case (rows overrange_end_code, overrange_recovery_tt and
+overrange_recovery of benches/overrange.toml). The codes are given below.
 
-| Conversion | Input | Code at tt | Error at tt | Code at fast | Error at fast |
-|---|---|---|---|---|---|
-| 1 | +0.40 V | 214.5 | +0.037 LSB | 215.5 | -0.069 LSB |
-| 2 | -0.66 V | -353.5 | +0.079 LSB | -354.5 | -0.101 LSB |
-| 3 | +0.66 V | 353.5 | -0.294 LSB | 355.5 | +0.128 LSB |
-| 4 | +1.0 V | 511.5, end code | | 511.5, end code | |
-| 5 | -0.93 V | -498.5 | -0.232 LSB | -499.5 | +0.080 LSB |
-| 6 | -1.0 V | -511.5, end code | | -511.5, end code | |
-| 7 | +0.93 V | 498.5 | +0.017 LSB | 500.5 | -0.053 LSB |
-| 8 | 0 V | 0.5 | +0.393 LSB | 0.5 | +0.014 LSB |
+| Conversion | Input | Code at tt | Code at fast |
+|---|---|---|---|
+| 1 | +0.40 V | 214.5 | 215.5 |
+| 2 | -0.66 V | -353.5 | -354.5 |
+| 3 | +0.66 V | 353.5 | 355.5 |
+| 4 | +1.0 V | 511.5, end code | 511.5, end code |
+| 5 | -0.93 V | -497.5 | -499.5 |
+| 6 | -1.0 V | -511.5, end code | -511.5, end code |
+| 7 | +0.93 V | 498.5 | 500.5 |
+| 8 | 0 V | 0.5 | 0.5 |
 
-The fitted line puts +1.0 V at 535.6 LSB at tt and 537.8 LSB at fast, so both overrange inputs
-lie about 24 LSB beyond the end code. The mid-scale conversion after them gives the same twelve
-decisions as the start-up conversion at both corners. The 0.393 LSB at tt is therefore the
-fit's residue at mid-scale and not a trace of the overrange inputs. The conversions took 127 to
-149 ns at tt and 80 to 89 ns at fast, the overrange ones being the shortest. The slow corner was
-not run.
+The fitted line puts +1.0 V about 24 LSB beyond the end code at both corners. The mid-scale
+conversion after the overrange inputs gives the same code as the start-up conversion. The slow
+corner was not run.
+
+An earlier run on commit 059bb1b, with the earlier step policy of the deck (truncation-error
+factor 7, 0.8 GHz limit while CLKC is high), gave the same codes at fast and at tt all but one:
+-0.93 V read -498.5 there against -497.5 here, which gave 0.393 LSB of code error and 0.393 LSB
+of recovery error at tt, and took 3,300 and 2,769 CPU-s. The same input moved by the same LSB
+in CI's conversion run when the factor went to 30 (design note on the whole-circuit runs).
 
 An earlier run of the same inputs at tt, with the earlier ready loop and only the step limit on
 CONV_EN, stopped on 'timestep too small' at 5.77 us, in the conversion of -0.93 V that follows
