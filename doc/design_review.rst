@@ -402,8 +402,9 @@ digitise its weight.
        clear of the top-plate units, Ca drawn at 3.73 um.
      - cdac_weights (configuration cdac_array, project row sweep_error):
        0.541, 0.538 and 0.552 LSB at tt, slow and fast against 1.5, weights
-       within 0.02 LSB of nominal (doc/notes/array-weights.md). Random input
-       sets at tt and fast: 0.27 to 0.50 LSB where the run completed.
+       within 0.02 LSB of nominal (doc/notes/array-weights.md). Five seeded
+       random input sets at tt, slow and fast: 0.283 to 0.596 LSB, every run
+       complete (make random-inputs, doc/notes/timestep-stops.md).
    * - 44
      - Runs that stop on other inputs
      - serious
@@ -411,6 +412,6 @@ digitise its weight.
        0.3 ns. The conversion and weight decks hold the steps below 0.1 ns
        while CLKC is high, beside the 0.2 GHz limit on CONV_EN.
      - make random-inputs: four of ten runs at tt and fast stopped with the
-       0.2 GHz limit alone. With the committed deck the five sets run at tt,
-       slow and fast (doc/notes/whole-circuit-runs.md); pending until all
-       fifteen are recorded.
+       0.2 GHz limit alone. With the committed deck all fifteen runs of the
+       five sets at tt, slow and fast completed, code error 0.283 to 0.596
+       LSB (doc/notes/timestep-stops.md).

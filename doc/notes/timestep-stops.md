@@ -268,3 +268,20 @@ from 7 to 30 to cut the points of a conversion, which lengthens the steps
 that the loads allow. The CLKC load therefore follows a 1.2 GHz sine, which
 keeps the steps of an evaluation below 0.1 ns as before (design note on the
 whole-circuit runs). The seeded random input sets were run again with this deck.
+`make random-inputs` on commit ebad34c (schematic blocks, extracted array),
+sets 1 to 4 on 2026-12-24 and set 5 alone afterwards with the same deck
+(`signoff sim build/random_inputs/random_inputs.toml random_set5`), each
+corner's runs side by side on the eight cores. Every one of the fifteen runs
+completed. Code error after best fit with nominal weights, and CPU-s:
+
+| Set | tt | slow | fast |
+|---|---|---|---|
+| 1 | 0.596 LSB, 2,291 s | 0.323 LSB, 3,724 s | 0.576 LSB, 1,893 s |
+| 2 | 0.556 LSB, 2,246 s | 0.306 LSB, 3,788 s | 0.454 LSB, 1,964 s |
+| 3 | 0.441 LSB, 2,552 s | 0.495 LSB, 4,053 s | 0.324 LSB, 2,175 s |
+| 4 | 0.446 LSB, 2,575 s | 0.554 LSB, 3,977 s | 0.399 LSB, 2,202 s |
+| 5 | 0.433 LSB, 2,227 s | 0.283 LSB, 3,432 s | 0.349 LSB, 1,735 s |
+
+Every set holds the conversion rows (2 LSB at tt, 4 LSB at every corner),
+with 0.596 LSB at worst, and the longest conversion took 150.6, 344.5 and
+90.0 ns at tt, slow and fast.
