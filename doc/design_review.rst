@@ -380,7 +380,8 @@ digitise its weight.
      - cpu_s at every corner in CI. conversion_cpu and weight_cpu are out of
        reach after three recorded attempts and stay pending with their best
        figures; mosfet_count is no longer bounded by the plan
-       (doc/notes/whole-circuit-runs.md).
+       (doc/notes/whole-circuit-runs.md, doc/notes/cpu-solver.md). KLU
+       takes 11 to 15% off a run and is not adopted yet.
    * - 41
      - Low-range power target inconsistent with the power split
      - minor

@@ -26,19 +26,16 @@ weights is done outside the macro.
 The table below gives the specification's rows and the project's own rows, as the datasheet
 (doc/datasheet.md) does. The transistor figures are from the schematics of every block with the
 CDAC array drawn and extracted (layout/cdac_array.tcl). Unless a row says otherwise, the figures
-are from `.ci/run` of 2026-12-24 on a clean clone of commit ebad34c: the whole-circuit rows
+are from `.ci/run` of 2026-12-24 on a clean clone of commit a99d3e4: the whole-circuit rows
 (code error, power, conversion time and CPU), the block rows, the array alone (`signoff run
 signoff/cdac_array.toml`) and the model rows, which cover five fixed-seed samples a corner.
-That CI run failed on the decision rows at slow, whose bench stopped in its operating point;
-the slow figures of those rows are from `signoff sim signoff/ortolan.toml comparator_loop
---corner slow` of 2026-12-24 on commit b419902, after the bench was mended (design note on
-operating points). signoff/pending gives the reason for every row that is not met.
+signoff/pending gives the reason for every row that is not met.
 
 | Row | Limit | Figure (tt, slow, fast) | Status |
 |---|---|---|---|
 | conversion_tt, conversion (code error after best fit, eight held inputs) | 2 LSB, 4 LSB | 0.433, 0.622, 0.611 LSB | met |
 | power at 100 kS/s | 15 uW | 2.258 uW at tt (VDD 2.182, VREFP 0.070, VCM 0.006) | met |
-| weight, C1 on transistors against the model | 0.5 LSB | 0.000, 0.000, 0.000 LSB (C1 186.47, 186.94, 185.92 LSB on both) | met |
+| weight, C1 on transistors against the model | 0.5 LSB | 0.000, 0.000, 0.000 LSB (C1 183.52, 184.14, 182.77 LSB on the macro's weights, on both) | met |
 | weight on four mismatch samples at tt (benches/mismatch.toml, outside CI) | 0.5 LSB | 0.875, 0.375, 0.250, 0.625 LSB against the earlier Python procedure (2026-12-23) | not met (doc/notes/weight-mismatch.md) |
 | shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.000, 0.000, 0.000 LSB | met |
 | sweep_error, ideal conversion on the extracted array's weights with nominal reconstruction (cdac_array, project) | 1.5 LSB | 0.541, 0.538, 0.552 LSB | met |
@@ -56,12 +53,12 @@ operating points). signoff/pending gives the reason for every row that is not me
 | logic_bench, logic_reset (Icarus) | 0 failures, 0 unknowns | 0 failures, 0 unknowns | met |
 | flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.093 and 0.176 ns, hold 0.449 and 0.179 ns, 0 violations | met |
 | conversion_time, CONV_EN to DONE (project) | 700 ns | 150, 345, 90 ns | met |
-| startup, DONE before the first sample (project) | 0 | 0 at tt | met |
-| test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0 at tt | met |
-| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,653 and 2,613, 4,042 and 3,942, 2,159 and 2,157 s | not met, out of reach after three recorded attempts (doc/notes/whole-circuit-runs.md) |
+| startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
+| test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
+| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,339 and 2,348, 3,621 and 3,566, 1,935 and 1,924 s | not met, out of reach after three recorded attempts (doc/notes/whole-circuit-runs.md, timestep-stops.md, cpu-solver.md) |
 | decision_lag, DECP settled before its latch's gate made_q[k] (project) | at least 0.3 ns | 0.69, 1.02, 0.52 ns | met |
 | decision_hold, DECP still valid after made_q[k] rises (project) | at least 0.3 ns | 1.14, 1.94, 0.74 ns | met |
-| loop_clkc_edges, ready loop on 0.5 ns BITCLK pulses (project) | 0 edges | 0 at tt | met |
+| loop_clkc_edges, ready loop on 0.5 ns BITCLK pulses (project) | 0 edges | 0, 0, 0 | met |
 | reference_short, VREFP current with UP and DN high (project) | 10 nA | 0.00013, 0.000015, 0.0035 nA | met |
 | bootstrap_stress, largest terminal-pair voltage (project) | 1.1 VDD | 1.073, 1.060, 1.056 VDD | met |
 | aperture_delay, fitted sampling delay (project) | 3 ns | 0.89, 2.14, 0.90 ns | met |
@@ -84,7 +81,9 @@ This one passes the tests of the measurement scripts:
 
 `.ci/run` builds everything, runs the tests and runs `signoff run` whole on every configuration
 in signoff/. The whole-circuit conversion and weight runs take 36 to 67 CPU-minutes each, and the
-project's CI took 3,649 s for commit 999b924. `make whole-circuit` runs both benches at tt, slow and fast
+project's CI took 3,649 s for commit 999b924; `.ci/run` took 4,533 s on 8 cores for commit
+a99d3e4, with 15,733 CPU-s in the six whole-circuit runs, more than a two-core machine runs in
+120 minutes (doc/notes/whole-circuit-runs.md). `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
 `make large-input`, `make mismatch`, `make crossings`, `make random-inputs`, `make overrange` and
 `make c1-copy` run the cases that stay outside CI.

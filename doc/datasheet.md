@@ -193,12 +193,10 @@ section 4.1 before calibration.
 ### 6.1 Transistor level
 
 The figures below are from the transistor schematics of every block with the CDAC array drawn and
-extracted. Unless a row says otherwise they are from `.ci/run` of 2026-12-24 on a clean clone of
-commit ebad34c: the whole-circuit rows (code error, conversion time, power with its split by
-supply, C1 weight), the block rows and the array rows (`signoff run signoff/cdac_array.toml`). The
-decision rows at slow are from `signoff sim signoff/ortolan.toml comparator_loop --corner slow`
-of 2026-12-24 on commit b419902, after the bench's operating point was mended (design note on
-operating points). Rows still open are listed in signoff/pending with their reasons.
+extracted. They are from `.ci/run` of 2026-12-24 on a clean clone of commit a99d3e4: the
+whole-circuit rows (code error, conversion time, power with its split by supply, C1 weight), the
+block rows and the array rows (`signoff run signoff/cdac_array.toml`). Rows still open are listed
+in signoff/pending with their reasons.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
@@ -206,7 +204,7 @@ operating points). Rows still open are listed in signoff/pending with their reas
 | Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 150, 345, 90 ns | conversion |
 | Power at 100 kS/s | 15 uW | tt | 2.258 uW (VDD 2.182, VREFP 0.070, VCM 0.006) | conversion |
 | Power at 100 kS/s | none | slow, fast | 1.708 uW, 4.218 uW | conversion |
-| C1 weight, transistors against the model | 0.5 LSB | tt, slow, fast | 186.473, 186.936, 185.916 LSB on both | weight |
+| C1 weight, transistors against the model | 0.5 LSB | tt, slow, fast | 183.518, 184.135, 182.772 LSB on both | weight |
 | LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.000, 0.000, 0.000 LSB | cdac_weights |
 | Code error of an ideal conversion on the extracted weights, +-0.93 V sweep, nominal reconstruction after best fit | 1.5 LSB (project) | tt, slow, fast | 0.541, 0.538, 0.552 LSB | cdac_weights |
 | MSB settling within the loop delay | 0.5 LSB | slow | 0.0225 LSB | settling |
@@ -217,13 +215,14 @@ operating points). Rows still open are listed in signoff/pending with their reas
 | Comparator noise, estimate from .noise | 300 uV | tt, slow, fast | 213, 162, 277 uV | comparator_noise |
 | DECP settled before its latch's gate made_q[k] | at least 0.3 ns | tt, slow, fast | 0.69, 1.02, 0.52 ns | comparator_loop |
 | DECP still valid after made_q[k] rises | at least 0.3 ns | tt, slow, fast | 1.14, 1.94, 0.74 ns | comparator_loop |
-| CLKC edges other than one rise and one fall a cycle, 0.5 ns BITCLK pulses | 0 | tt | 0 | ready_loop |
+| CLKC edges other than one rise and one fall a cycle, 0.5 ns BITCLK pulses | 0 | tt, slow, fast | 0, 0, 0 | ready_loop |
 | VREFP current, UP and DN both high | 10 nA | tt, slow, fast | 0.00013, 0.000015, 0.0035 nA | switch |
 
 The comparator and the loop draw about 440 fJ and 619 fJ a cycle at tt (comparator_loop bench),
-about 1.3 uW together at 100 kS/s. The C1 weight on the extracted array is 186.5 LSB at tt,
-against the nominal 192 LSB, because the array's wiring adds to C_T (its top-plate parasitic
-alone is 2.4% of C_T at tt). The weight row reconstructs with nominal weights, as a tester would
+about 1.3 uW together at 100 kS/s. The C1 weight is 183.5 LSB at tt against the nominal
+192 LSB, on the macro's weights: the array's wiring adds to C_T (its top-plate parasitic alone
+is 2.4% of C_T at tt), and the sampling switches, the comparator and the top-level wiring add
+10.9 fF to each top plate (weight bench, load_topp_ff). The weight row reconstructs with nominal weights, as a tester would
 before calibration. The model's four pairs are taken by the real-number model around the same
 logic, noiseless as the transistor transient is, on the run's own capacitances and the
 comparator's offset at the corner. At every corner the model's C1 weight equals the
@@ -249,7 +248,7 @@ reconstructed with nominal weights, errs by 0.54 to 0.55 LSB over a +-0.93 V swe
 The real-number model (model/ortolan_analog.sv) runs rtl/sar_logic.sv in Icarus and takes, at
 each corner and mismatch sample, the capacitances of the extracted array from an AC run, and the
 comparator's offset and .noise estimate from a run of the comparator alone. The figures below are
-from `.ci/run` of 2026-12-24 on a clean clone of commit ebad34c (the model, model_noise and
+from `.ci/run` of 2026-12-24 on a clean clone of commit a99d3e4 (the model, model_noise and
 model_wide benches). Each range covers the five fixed-seed samples of the corner. The noise
 budget and the wider mismatch are run at tt only, the latter on the seeds of tt's samples.
 

@@ -171,7 +171,11 @@ about 3.5 CPU-hours (12,600 CPU-s). In CI of ebad34c the six whole-circuit
 runs took 17,566 CPU-s (conversion 2,653, 4,042 and 2,159, weight 2,613,
 3,942 and 2,157 at tt, slow and fast), and the rest of CI a few thousand
 more, so CI is still over that budget; the project's CI took 3,649 s wall on
-its machine for commit 999b924.
+its machine for commit 999b924. `.ci/run` of a99d3e4 on a clean clone, alone
+on the eight cores, took 4,533 s wall, with 15,733 CPU-s in the six
+whole-circuit runs (conversion 2,339, 3,621 and 1,935, weight 2,348, 3,566
+and 1,924 at tt, slow and fast): the same runs cost about a tenth less on a
+machine that runs nothing else.
 
 Where a slow run's points go: the short case above at slow (2.6 us, two
 conversions, committed deck) takes 13,701 points, 8,346 of them in the
@@ -180,13 +184,5 @@ on a small residue, against about 8 ns at tt, and the steps while CLKC is
 high average 52 ps (44 ps at tt), so the slow runs cost about half as much
 again as the tt runs.
 
-KLU: the same short case at slow with `.option klu`, side by side with the
-committed deck on the same machine (2026-12-24, deck of ebad34c): 727
-against 857 CPU-s, 15% less, with 13,704 against 13,701 points and the same
-codes (0.5 and 496.5 LSB) and conversion times (341.2 and 302.2 ns). At tt
-it gave 521 against 586 CPU-s, 11% less. The measure is not adopted yet: it
-stays only once the seeded random input sets complete with it at every
-corner, which is about 40,000 CPU-s of runs. Even with it, the six
-whole-circuit runs would take about 15,300 CPU-s; the logic's 21 flip-flops
-(32 MOSFETs each) and 12 latches (20 each) hold 912 of the 1,930 MOSFETs,
-and cutting them means a change of the logic's state encoding.
+The third measure, the linear solver, and the count of the logic's devices
+are recorded in the design note on the solver and the device count.
