@@ -82,8 +82,8 @@ This one passes the tests of the measurement scripts:
 `.ci/run` builds everything, runs the tests and runs `signoff run` whole on every configuration
 in signoff/. The whole-circuit conversion and weight runs take 36 to 67 CPU-minutes each, and the
 project's CI took 3,649 s for commit 999b924; `.ci/run` took 4,533 s on 8 cores for commit
-a99d3e4, with 15,733 CPU-s in the six whole-circuit runs, more than a two-core machine runs in
-120 minutes (doc/notes/whole-circuit-runs.md). `make whole-circuit` runs both benches at tt, slow and fast
+a99d3e4 and 4,887 s for a5966bc, with 15,733 and 17,513 CPU-s in the six whole-circuit runs,
+more than a two-core machine runs in 120 minutes (doc/notes/whole-circuit-runs.md). `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
 `make large-input`, `make mismatch`, `make crossings`, `make random-inputs`, `make overrange` and
 `make c1-copy` run the cases that stay outside CI.

@@ -174,8 +174,11 @@ more, so CI is still over that budget; the project's CI took 3,649 s wall on
 its machine for commit 999b924. `.ci/run` of a99d3e4 on a clean clone, alone
 on the eight cores, took 4,533 s wall, with 15,733 CPU-s in the six
 whole-circuit runs (conversion 2,339, 3,621 and 1,935, weight 2,348, 3,566
-and 1,924 at tt, slow and fast): the same runs cost about a tenth less on a
-machine that runs nothing else.
+and 1,924 at tt, slow and fast). `.ci/run` of a5966bc, also alone on the
+machine, took 4,887 s wall and 17,513 CPU-s in the same six runs (2,656,
+4,030, 2,116, 2,583, 3,972 and 2,157), with every figure but the CPU the
+same: the CPU time of a run varies by about a tenth from one run to the
+next on this machine.
 
 Where a slow run's points go: the short case above at slow (2.6 us, two
 conversions, committed deck) takes 13,701 points, 8,346 of them in the
