@@ -372,10 +372,11 @@ def main():
 
     # weights from the CDAC alone
     corner = [line for line in Path(header).read_text().split("\n") if line.lower().startswith(".param")]
-    references = dict(re.findall(r"(?im)^\.param\s+(vrefp|vrefn)\s*=\s*(\S+)", "\n".join(corner)))
-    if set(references) != {"vrefp", "vrefn"}:
-        raise SystemExit("weight_bench: the header sets no vrefp and vrefn")
-    step = float(references["vrefp"]) - float(references["vrefn"])
+    values = {name.lower(): value for name, value in corner_values(corner)}
+    references = {name: float(values[name]) for name in ("vrefp", "vrefn", "vcm") if name in values}
+    if set(references) != {"vrefp", "vrefn", "vcm"}:
+        raise SystemExit("weight_bench: the header sets no vrefp, vrefn and vcm")
+    step = references["vrefp"] - references["vrefn"]
     text = run(cdac_deck(header, netlist, step), "cdac_weights", folder)
     found = {f"{side}{k}": float(value) for side, k, value in re.findall(r"(?m)^(fall|rise)(\d+)\s*=\s*(\S+)", text)}
     if len(found) != 22:
@@ -385,10 +386,7 @@ def main():
         print(f"cdac_w{k} = {weight:.4f}")
 
     # load of the other blocks on the floating nodes
-    vcm = float(dict(corner_values(corner)).get("vcm", "nan"))
-    if not np.isfinite(vcm):
-        raise SystemExit("weight_bench: the header sets no vcm")
-    loads = node_loads(run(load_deck(header, netlist, load_instances(), vcm), "node_loads", folder))
+    loads = node_loads(run(load_deck(header, netlist, load_instances(), references["vcm"]), "node_loads", folder))
     for node, value in loads.items():
         print(f"load_{node.lower()}_ff = {value * 1e15:.3f}")
 
@@ -436,10 +434,6 @@ def main():
     print(f"weight_error_lsb = {abs(np.mean(transistor) - np.mean(model)):.4f}")
 
     # The real-number model with this run's capacitances, beside the procedure above
-    references = {name: float(value) for name, value in
-                  re.findall(r"(?im)^\.param\s+(vrefp|vrefn|vcm)\s*=\s*(\S+)", "\n".join(corner))}
-    if set(references) != {"vrefp", "vrefn", "vcm"}:
-        raise SystemExit("weight_bench: the header sets no vrefp, vrefn and vcm")
     couplings = reduced_couplings(ports, elements, units)
     check = model_bench.transfer_weights(couplings, step)
     print(f"reduced_check_lsb = {np.max(np.abs(check - weights)):.4f}")

@@ -3,9 +3,11 @@
 # ==============================================================================
 
 import math
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cdac_weights import read_figures  # noqa: E402
 
 MOVE_LSB = 16.0
 LIMIT_LSB = 0.5
@@ -14,15 +16,14 @@ NEEDED = ("msb_transistor_lsb", "msb_model_lsb", "msb_error_lsb")
 
 def figures(log):
     """The C1 figures of one weight bench log: {name: value}."""
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text(errors="replace")))
+    found = read_figures(Path(log).read_text(errors="replace"))
     values = {}
     for name in NEEDED:
-        try:
-            values[name] = float(found[name])
-        except (KeyError, ValueError):
+        if name not in found:
             raise SystemExit(f"weight_move: {log} gives no {name}")
-        if not math.isfinite(values[name]):
+        if not math.isfinite(found[name]):
             raise SystemExit(f"weight_move: {log} gives {name} = {found[name]}")
+        values[name] = found[name]
     return values
 
 
