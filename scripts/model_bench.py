@@ -388,10 +388,10 @@ def run_model(image, folder, name, stimulus, parameters, seed, noise=None, noise
 # Figures
 # ------------------------------------------------------------------------------
 
-def density(bits, weight_sets):
-    """First code, then DNL and INL of the ramp's codes under each set of weights, over the
-    codes that the ramp passes under all of them."""
-    codes = [linearity.codes(bits, weight_set) for weight_set in weight_sets]
+def density(bits, readings):
+    """First code, then DNL and INL of the ramp's codes under each reading (weights and
+    code boundaries, None for whole values), over the codes that the ramp passes under all."""
+    codes = [linearity.codes(bits, weight_set, bounds) for weight_set, bounds in readings]
     first = max(int(output.min()) for output in codes) + 1
     last = min(int(output.max()) for output in codes) - 1
     return first, [linearity.ramp_density(output, first, last) for output in codes]
@@ -401,8 +401,8 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def record(bits, weight_set):
-    return linearity.codes(bits, weight_set).astype(float)
+def record(bits, weight_set, bounds=None):
+    return linearity.codes(bits, weight_set, bounds).astype(float)
 
 
 class Clock:
@@ -503,10 +503,13 @@ def figures(options, folder, header, netlist, temperature, references, seed, clo
         print(f"weight_c{k + 1}_lsb = {measured[k]:.3f}")
         print(f"drawn_c{k + 1}_lsb = {target[k]:.3f}")
     print(f"weight_error_lsb = {worst(measured - target):.4f}")
+    # code boundaries from the measured weights, as the reconstruction downstream sets them
+    bounds = linearity.boundaries(measured)
+    print(f"boundary_shift_lsb = {worst(bounds - (np.arange(1, linearity.CODES) - linearity.CODES / 2)):.3f}")
     clock.lap("weights")
 
     bits, _ = run_model(image, folder, "ramp", ramp_stimulus(), parameters, 3 * seed + 1)
-    first, ((dnl, inl), (raw_dnl, raw_inl)) = density(bits, (measured, sar.NOMINAL_WEIGHTS))
+    first, ((dnl, inl), (raw_dnl, raw_inl)) = density(bits, ((measured, bounds), (sar.NOMINAL_WEIGHTS, None)))
     print(f"dnl_lsb = {worst(dnl):.4f}")
     print(f"inl_lsb = {worst(inl):.4f}")
     print(f"dnl_uncorrected_lsb = {worst(raw_dnl):.4f}")
@@ -514,7 +517,7 @@ def figures(options, folder, header, netlist, temperature, references, seed, clo
     clock.lap("ramp")
 
     bits, _ = run_model(image, folder, "sine", sine_stimulus(), parameters, 3 * seed + 2)
-    corrected, uncorrected = record(bits, measured), record(bits, sar.NOMINAL_WEIGHTS)
+    corrected, uncorrected = record(bits, measured, bounds), record(bits, sar.NOMINAL_WEIGHTS)
     print(f"sndr_db = {spectrum.sndr_db(corrected, SIGNAL_BIN):.2f}")
     print(f"sndr_uncorrected_db = {spectrum.sndr_db(uncorrected, SIGNAL_BIN):.2f}")
     clock.lap("sine")

@@ -56,3 +56,95 @@ def test_garbled_input_fails():
         linearity.ramp_density(np.array([0.5, 1.5]), 1, 1022)
     with pytest.raises(ValueError):
         linearity.codes(np.ones((2, 12), int), np.ones(10))
+
+
+# ------------------------------------------------------------------------------
+# Code boundaries from stored weights
+# ------------------------------------------------------------------------------
+
+def ideal_ramp(weights, step=1 / 16, limit=500):
+    """Decisions of ideal conversions of a fine ramp on the weights."""
+    residue = np.arange(-limit, limit, step) + step / 2
+    bits = []
+    for weight in linearity.scaled(weights):
+        bit = residue > 0
+        bits.append(bit)
+        residue = residue - np.where(bit, weight, -weight)
+    bits.append(residue > 0)
+    return np.stack(bits, axis=1).astype(int)
+
+
+def worst_density(output):
+    dnl, inl = linearity.ramp_density(output, int(output.min()) + 1, int(output.max()) - 1)
+    return np.max(np.abs(dnl)), np.max(np.abs(inl))
+
+
+def test_nominal_boundaries_are_whole_values():
+    bounds = linearity.boundaries(sar.NOMINAL_WEIGHTS)
+    assert np.array_equal(bounds, np.arange(1, 1024) - 512.0)
+    assert np.array_equal(linearity.boundaries(3 * sar.NOMINAL_WEIGHTS), bounds)
+    bits = ideal_ramp(sar.NOMINAL_WEIGHTS)
+    assert np.array_equal(linearity.codes(bits, sar.NOMINAL_WEIGHTS, bounds), linearity.codes(bits))
+
+
+def test_ideal_values_follow_the_scalar_conversion():
+    weights = sar.NOMINAL_WEIGHTS + np.array([0.4, -0.3, 0.2, 0, 0, 0.1, 0, 0, 0, 0, 0])
+    inputs = np.array([-333.3, -12.6, 0.2, 47.9, 401.1])
+    expected = [sar.reconstruct(convert(x, weights), weights) for x in inputs]
+    assert np.allclose(linearity.ideal_values(inputs, weights), expected)
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_boundaries_remove_the_missing_code_of_an_off_weight(shift):
+    # C4 off by 0.3 LSB either way puts a run of values within reach of a whole value:
+    # whole-value boundaries then drop a code beside a doubled one
+    weights = sar.NOMINAL_WEIGHTS.copy()
+    weights[3] += shift
+    bits = ideal_ramp(weights)
+    dnl_whole, _ = worst_density(linearity.codes(bits, weights))
+    dnl, inl = worst_density(linearity.codes(bits, weights, linearity.boundaries(weights)))
+    assert dnl_whole >= 0.9
+    assert dnl <= 0.35 and inl <= 0.45
+
+
+def test_boundaries_keep_the_place_of_every_code():
+    # C6 0.3 LSB heavy: the boundaries must not trade the missing code for a drift
+    weights = sar.NOMINAL_WEIGHTS.copy()
+    weights[5] += 0.3
+    bounds = linearity.boundaries(weights)
+    assert np.max(np.abs(bounds - (np.arange(1, 1024) - 512))) < 1.0
+    dnl, inl = worst_density(linearity.codes(ideal_ramp(weights), weights, bounds))
+    assert dnl <= 0.35 and inl <= 0.4
+
+
+def test_garbled_boundaries_fail():
+    bits = ideal_ramp(sar.NOMINAL_WEIGHTS)[:10]
+    with pytest.raises(ValueError):
+        linearity.codes(bits, sar.NOMINAL_WEIGHTS, np.arange(1000.0))
+    with pytest.raises(ValueError):
+        linearity.codes(bits, sar.NOMINAL_WEIGHTS, np.zeros(1023))
+    with pytest.raises(ValueError):
+        linearity.boundaries(np.full(11, np.nan))
+    with pytest.raises(ValueError):
+        linearity.boundaries(sar.NOMINAL_WEIGHTS[:10])
+
+
+def test_boundaries_on_a_widely_mismatched_array():
+    # weights measured by the model bench on an array with every unit's mismatch drawn four
+    # times the kit's: whole-value boundaries miss codes along the whole range
+    weights = np.array([192.100, 111.918, 64.013, 47.743, 32.148, 31.965, 16.059, 8.082, 3.983, 2.005, 0.985])
+    bits = ideal_ramp(weights)
+    dnl_whole, _ = worst_density(linearity.codes(bits, weights))
+    dnl, inl = worst_density(linearity.codes(bits, weights, linearity.boundaries(weights)))
+    assert dnl_whole >= 0.9
+    assert dnl <= 0.5 and inl <= 0.9
+
+
+@pytest.mark.parametrize("shift", [0.1, -0.1])
+def test_boundaries_leave_a_well_matched_array_alone(shift):
+    # C5 0.1 LSB off: whole-value boundaries give 0.125 LSB, and so must the table
+    weights = sar.NOMINAL_WEIGHTS.copy()
+    weights[4] += shift
+    bits = ideal_ramp(weights)
+    dnl, inl = worst_density(linearity.codes(bits, weights, linearity.boundaries(weights)))
+    assert dnl <= 0.15 and inl <= 0.16
