@@ -74,8 +74,9 @@ digitise its weight.
      - cdac_weights on the extracted array (configuration cdac_array, locked
        row shortfall): 0.076, 0.070 and 0.083 LSB at tt, slow and fast, with
        the LSB-node parasitic at 0.83 to 1.01% of 16 Cu. Model DNL on the
-       extracted array is 1.00 to 1.19 LSB, because the LSB side is 8% heavy
-       (row 43); calibrated_dnl is pending (doc/notes/model-linearity.md).
+       redrawn array (row 43), with code boundaries set from the measured
+       weights: 0.23 to 0.48 LSB in all fifteen runs (signoff sim of
+       2026-12-24 on 6eae270; doc/notes/model-linearity.md, section 7).
    * - 6
      - Top-plate parasitic shrinks the reach
      - moderate
@@ -128,10 +129,14 @@ digitise its weight.
      - Noise budget arithmetic
      - moderate
      - Comparator design maximum 500 uV, limit 650 uV.
-     - Comparator noise bench (213, 162 and 277 uV). Model with 750 uV of
-       comparator noise (project row noise_budget, tt): SNDR 57.42 dB on the
-       redrawn array (CI of ebad34c), not below 57 dB; before the redraw
-       55.35 to 55.93 dB. Pending (noise_budget).
+     - Comparator noise bench (213, 162 and 277 uV). Model with 800 uV of
+       comparator noise (project row noise_budget_800, tt): 56.99 dB on the
+       array without mismatch, below 57 dB, and 56.09 to 56.63 dB on the five
+       mismatch samples (signoff sim of 2026-12-24). Model with 750 uV
+       (project row noise_budget): 57.42 dB without mismatch, 56.55 to
+       57.02 dB on the samples; pending (noise_budget), because the model's
+       comparator noise adds about 85% of its variance
+       (doc/notes/model-linearity.md, section 7.3).
    * - 13
      - C1 test-mode headroom
      - moderate
@@ -151,8 +156,10 @@ digitise its weight.
      - SNDR fallback wrong
      - moderate
      - Comparator acceptance limit 650 uV, design maximum 500 uV.
-     - As row 12: the 750 uV model run gives 57.42 dB at tt on the redrawn
-       array (project row noise_budget, pending).
+     - As row 12: the 750 uV model run gives 57.42 dB at tt on the array
+       without mismatch (project row noise_budget, pending) and 56.55 to
+       57.02 dB on the five samples; the sndr row at every corner is met
+       (59.34 to 60.84 dB).
    * - 16
      - Droop budget at fast capacitance
      - moderate

@@ -9,7 +9,8 @@ Each input is sampled on the top plates of the CDAC by a bootstrapped switch. A 
 comparator decides on the top-plate difference, and an asynchronous ready-and-delay loop clocks
 twelve bit cycles with sub-binary weights (192, 112, 64, 48, 32, 32, 16, 8, 4, 2, 1 LSB and a final
 decision). The macro outputs the twelve raw decisions. Reconstruction with nominal or measured
-weights is done outside the macro.
+weights, and with code boundaries set once from the measured weights (datasheet, section 5), is
+done outside the macro.
 
 ```
  VINP ──[sar_bootstrap]── TOPP ──┬──────────────┐
@@ -43,12 +44,12 @@ signoff/pending gives the reason for every row that is not met.
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.269 LSB | met |
 | tracking, 50 kHz full-scale sine | 0.5 LSB | 0.031, 0.081, 0.084 LSB | met |
 | comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
-| calibrated_dnl (model) | 0.7 LSB | 0.29 to 1.03, 0.26 to 1.09, 0.23 to 1.13 LSB | not met in 5 of 15 runs: ramp levels of those arrays lie within the weight estimate's quantization error of a code boundary, and about one array in ten misses even with exact weights (doc/notes/model-linearity.md, section 6) |
-| calibrated_inl (model) | 1.0 LSB | 0.30 to 0.75, 0.31 to 0.85, 0.32 to 0.80 LSB | met |
-| sndr after weight measurement (model) | 57 dB | 59.28 to 60.61, 59.84 to 60.84, 59.28 to 60.25 dB | met |
-| sndr_stretch (model) | 60 dB | as sndr | not met in 6 of 15 runs (stretch) |
-| noise_budget, model SNDR with 750 uV comparator noise (project, tt) | below 57 dB | 57.42 dB | not met: the redrawn array raised the SNDR, so 750 uV no longer takes it below 57 dB |
-| wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt) | 0.7 LSB, 1.0 LSB, 57 dB | 0.83 to 1.12 LSB, 0.58 to 0.75 LSB, 58.34 to 59.07 dB | DNL not met: the arrays' own weights already give 1.00 to 1.12 LSB (doc/notes/model-linearity.md, section 6) |
+| calibrated_dnl (model, signoff sim of 2026-12-24 on 6eae270, code boundaries from the measured weights) | 0.7 LSB | 0.29 to 0.48, 0.23 to 0.41, 0.23 to 0.45 LSB | met (doc/notes/model-linearity.md, section 7) |
+| calibrated_inl (model, same runs) | 1.0 LSB | 0.30 to 0.52, 0.31 to 0.56, 0.32 to 0.54 LSB | met |
+| sndr after weight measurement (model, same runs) | 57 dB | 59.65 to 60.62, 59.89 to 60.84, 59.34 to 60.25 dB | met |
+| sndr_stretch (model, same runs) | 60 dB | as sndr | not met in 6 of 15 runs (stretch) |
+| noise_budget and noise_budget_800, model SNDR with 750 and 800 uV comparator noise, array without mismatch (project, tt, same date and commit) | below 57 dB | 57.42 dB, 56.99 dB | 750 uV not met: the model's comparator noise adds about 85% of its variance, so 750 uV sits at the budget's edge (56.55 to 57.02 dB on the five mismatch samples); 800 uV met |
+| wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt, same date and commit) | 0.7 LSB, 1.0 LSB, 57 dB | 0.48 to 0.68 LSB, 0.65 to 0.87 LSB, 56.90 to 58.96 dB | DNL and INL met; SNDR not met in 1 of 5: the boundaries that take that array's missing codes away cost 1.4 dB (doc/notes/model-linearity.md, section 7) |
 | model_weight_error, estimate against the array's AC weights (project) | 0.25 LSB | 0.041 to 0.078, 0.035 to 0.060, 0.031 to 0.070 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0 failures, 0 unknowns | 0 failures, 0 unknowns | met |
 | flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.093 and 0.176 ns, hold 0.449 and 0.179 ns, 0 violations | met |

@@ -180,13 +180,29 @@ weight moves by more than 1e-9 LSB. A pair whose measured capacitor
 decides alike in both halves returns that capacitor's weight as it stands, so a single pass
 recovers only part of an error. scripts/weights.py holds the procedure.
 
-A conversion's value in LSB and its output code are
+A conversion's value in LSB is
 
-    D    = sum over k of (2 b_k - 1) w_k + (2 b_12 - 1) / 2
-    code = floor(D + 512), limited to 0 to 1023
+    D = sum over k of (2 b_k - 1) w_k + (2 b_12 - 1) / 2
 
-with b_1 the first decision (DOUT[11]) and the stored weights, or the nominal weights of
-section 4.1 before calibration.
+with b_1 the first decision (DOUT[11]) and the stored weights, scaled to sum to 511, or the
+nominal weights of section 4.1 before calibration. With nominal weights the output code is
+floor(D + 512), limited to 0 to 1023.
+
+With measured weights the values move in steps of about 1 LSB that no longer fall on the middle
+of a code, so the whole part of D would leave a missing code beside a doubled one wherever a run
+of values lies close to a whole value. The reconstruction therefore sets the 1,023 code
+boundaries t_1 to t_1023 once from the stored weights, and the output code is the number of
+boundaries at or below D. To set them, convert an ideal, noiseless ramp of 1/64 LSB steps from
+-516 to +516 LSB on the stored weights, each decision taking the residue's sign. Each value of
+that ramp has an input below which the ramp's value is at most it. Each boundary t_n lies halfway
+between two neighbouring values of the ramp whose input lies within 2 LSB of n - 512. Among
+these, the boundaries are chosen in two passes over n: the first finds the least worst cost, a
+code's cost being the larger of |width - 1| / 0.7 and |input - (n - 512)| / 1.0; the second keeps
+every code within the larger of that cost and 0.8 and takes the least sum of (width - 1)^2 +
+(input - (n - 512))^2. Boundaries beyond the reach of the ramp stay at n - 512. With nominal
+weights every t_n is n - 512, the whole-part rule. `boundaries` in scripts/linearity.py holds the
+procedure and takes about 0.1 s on a workstation; the table is computed once after the weights
+are read and stored beside them.
 
 ## 6. Characteristics
 
@@ -248,42 +264,40 @@ reconstructed with nominal weights, errs by 0.54 to 0.55 LSB over a +-0.93 V swe
 The real-number model (model/ortolan_analog.sv) runs rtl/sar_logic.sv in Icarus and takes, at
 each corner and mismatch sample, the capacitances of the extracted array from an AC run, and the
 comparator's offset and .noise estimate from a run of the comparator alone. The figures below are
-from `.ci/run` of 2026-12-24 on a clean clone of commit a99d3e4 (the model, model_noise and
-model_wide benches). Each range covers the five fixed-seed samples of the corner. The noise
-budget and the wider mismatch are run at tt only, the latter on the seeds of tt's samples.
+from `signoff sim signoff/ortolan.toml` runs of the model, model_noise, model_noise_800 and
+model_wide benches on 2026-12-24, on the tree of commit 6eae270, with the code boundaries of
+section 5. Each range covers the five fixed-seed samples of the corner. The noise budget and the
+wider mismatch are run at tt only, the latter on the seeds of tt's samples.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Corrected DNL | 0.7 LSB | 0.29 to 1.03 LSB | 0.26 to 1.09 LSB | 0.23 to 1.13 LSB |
-| Corrected INL | 1.0 LSB | 0.30 to 0.75 LSB | 0.31 to 0.85 LSB | 0.32 to 0.80 LSB |
-| SNDR after weight measurement, 49.8 kHz | 57 dB | 59.28 to 60.61 dB | 59.84 to 60.84 dB | 59.28 to 60.25 dB |
+| Corrected DNL | 0.7 LSB | 0.29 to 0.48 LSB | 0.23 to 0.41 LSB | 0.23 to 0.45 LSB |
+| Corrected INL | 1.0 LSB | 0.30 to 0.52 LSB | 0.31 to 0.56 LSB | 0.32 to 0.54 LSB |
+| SNDR after weight measurement, 49.8 kHz | 57 dB | 59.65 to 60.62 dB | 59.89 to 60.84 dB | 59.34 to 60.25 dB |
 | SNDR with nominal weights | none | 59.65 to 60.61 dB | 59.89 to 60.84 dB | 59.34 to 60.25 dB |
 | DNL, INL with nominal weights | none | 0.29 to 0.45, 0.30 to 0.52 LSB | 0.23 to 0.41, 0.31 to 0.56 LSB | 0.23 to 0.45, 0.32 to 0.54 LSB |
 | Weight estimate against the array's AC weights | 0.25 LSB (project) | 0.041 to 0.078 LSB | 0.035 to 0.060 LSB | 0.031 to 0.070 LSB |
 | Comparator offset at the samples | none | -1.75 to 4.40 mV | -1.85 to 4.13 mV | -1.94 to 7.29 mV |
-| SNDR with 750 uV comparator noise | below 57 dB (project) | 57.42 dB (not met) | not run | not run |
-| Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 0.83 to 1.12, 0.58 to 0.75 LSB | not run | not run |
-| Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 58.34 to 59.07, 52.79 to 57.69 dB | not run | not run |
+| SNDR with 750 uV comparator noise, array without mismatch | below 57 dB (project) | 57.42 dB (not met) | not run | not run |
+| SNDR with 800 uV comparator noise, array without mismatch | below 57 dB (project) | 56.99 dB | not run | not run |
+| Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 0.48 to 0.68, 0.65 to 0.87 LSB | not run | not run |
+| Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 56.90 to 58.96 (not met in 1 of 5), 52.79 to 57.69 dB | not run | not run |
 
-On the redrawn array the corrected DNL meets its limit in ten of the fifteen runs and misses
-in five (1.00 to 1.13 LSB, a missing code beside a doubled one). With each run's own array weights
-in place of the measured ones, every run gives the DNL of nominal weights (0.23 to 0.45 LSB), so
-the misses come from the weight estimate. Under the -0.5 dBFS sine only about 42 of C1's 256
-pairs stay inside the reach, its estimate errs by 0.03 to 0.08 LSB, and a run misses once the
-measured weights move a level across the boundary of its code (doc/notes/array-weights.md). In
-the six arrays that miss or nearly miss, ramp levels lie 0.011 to 0.035 LSB from a code boundary;
-twelve changes of the estimator, tried on the stored codes, hold no more runs, and in a Python
-estimate over the kit's spread about one array in ten misses even with exact weights
-(doc/notes/model-linearity.md, section 6). The kit's MIM mismatch is about 0.28% a unit, so the
-correction removes mainly the array's systematic error. With 750 uV of comparator noise the
-redrawn array's SNDR stays at 57.42 dB, so the noise level at the edge of the budget is still to
-be derived again.
+The kit's MIM mismatch is about 0.28% a unit, so on this array the correction mainly moves the
+code boundaries: with the whole part of the corrected value as the code, five of the fifteen runs
+missed a code (1.00 to 1.13 LSB), because a measured weight moved a run of values across a whole
+value (doc/notes/model-linearity.md, sections 6 and 7). With the boundaries of section 5 every
+run meets the row. With four times the kit's mismatch the correction lifts the SNDR by up to
+5.2 dB, and in one array of five the boundaries that take its missing codes away cost 1.4 dB, so
+its SNDR falls 0.10 dB short of 57 dB. The budget's arithmetic puts the comparator's edge at
+750 uV; in the model 750 uV gives 57.42 dB on the array without mismatch and 56.55 to 57.02 dB on
+the five samples, and 800 uV gives 56.99 dB.
 
 The model's top nodes hold the extracted array's own capacitance (678 fF at tt). The comparator's
 input capacitance, the switch junctions and the top-level wire loads are not in it, so the model's
 reach is slightly wider than the circuit's.
 
-The plots below are from the tt run of mismatch sample 1 (scripts/plots.py).
+The plots below are from the tt run of mismatch sample 1 of those runs (scripts/plots.py).
 
 ![DNL and INL](images/model_linearity.png)
 

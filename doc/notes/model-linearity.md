@@ -200,3 +200,104 @@ misses with exact weights, and every wide array does, so no weight estimate can 
 limit for every array with the output code taken as the whole part of the corrected value. The
 tests of the estimator now also read the redrawn array's tt weights from a noisy record within
 0.05 LSB, and within 0.02 LSB on the LSB side.
+
+## 7. Code boundaries from the stored weights
+
+This section is the fifth attempt at calibrated_dnl, and it meets the row.
+
+### 7.1 Cause and change
+
+Section 6 found the misses in the output code, not in the weights: with the code taken as the
+whole part of the corrected value, a run of values that lies within the estimate's error of a
+whole value crosses it, and a missing code appears beside a doubled one. A conversion's value
+moves in steps of about 1 LSB, so the fractional parts of an array's values cover the whole
+interval. A single offset added before the whole part was tried first, on the stored codes of
+the fifteen runs of section 6: in every array some values stay within 0.005 to 0.30 LSB of a
+boundary, the misses stayed, and two runs that met before missed.
+
+The reconstruction now places each code boundary from the stored weights
+(`boundaries` in scripts/linearity.py). An ideal conversion on the weights over a ramp of
+1/64 LSB steps gives the values and, for each, the input below which the value is at most that
+value. Each boundary sits halfway between two neighbouring values, so no value lies on one, and
+within 2 LSB of its whole value. A first pass finds the least worst cost over all codes, the cost
+of a code being the larger of its width error over 0.7 LSB and its boundary's distance from the
+whole value over 1.0 LSB (the ratio of the specification's DNL and INL limits). A second pass
+keeps every code within the larger of that cost and 0.8, and under that bound takes the least sum
+of squared width errors and squared distances. With nominal weights every boundary is a whole
+value, so the uncorrected figures do not change. The table costs about 0.1 s a weight set.
+
+### 7.2 Runs
+
+`signoff sim signoff/ortolan.toml model --corner tt|slow|fast --samples 5 -j 4` and `signoff sim
+signoff/ortolan.toml model_wide model_noise --corner tt --samples 5 -j 4` on 2026-12-24, on the
+tree of commit 6eae270. The weights, ramps and records equal those of section 6; only the output
+codes differ.
+
+| Corner | Sample | Corrected DNL (LSB) | Before (section 6) | Corrected INL (LSB) | Before | SNDR (dB) | Before |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.29 | 0.29 | 0.30 | 0.30 | 60.62 | 60.61 |
+| tt | 2 | 0.42 | 0.42 | 0.52 | 0.52 | 59.70 | 59.70 |
+| tt | 3 | 0.42 | 1.03 | 0.50 | 0.75 | 59.65 | 59.28 |
+| tt | 4 | 0.48 | 0.45 | 0.38 | 0.38 | 60.49 | 60.49 |
+| tt | 5 | 0.32 | 0.32 | 0.47 | 0.47 | 60.11 | 60.11 |
+| slow | 1 | 0.26 | 0.26 | 0.32 | 0.32 | 60.82 | 60.82 |
+| slow | 2 | 0.38 | 0.38 | 0.56 | 0.56 | 60.00 | 60.00 |
+| slow | 3 | 0.35 | 1.00 | 0.51 | 0.67 | 59.89 | 59.84 |
+| slow | 4 | 0.41 | 0.41 | 0.31 | 0.31 | 60.84 | 60.84 |
+| slow | 5 | 0.23 | 1.09 | 0.41 | 0.85 | 60.38 | 60.19 |
+| fast | 1 | 0.23 | 0.23 | 0.32 | 0.32 | 60.25 | 60.25 |
+| fast | 2 | 0.39 | 1.13 | 0.54 | 0.80 | 59.34 | 59.28 |
+| fast | 3 | 0.45 | 1.07 | 0.53 | 0.69 | 59.58 | 59.52 |
+| fast | 4 | 0.32 | 0.32 | 0.34 | 0.34 | 60.19 | 60.19 |
+| fast | 5 | 0.35 | 0.35 | 0.42 | 0.42 | 59.80 | 59.80 |
+
+calibrated_dnl is met in all fifteen runs (0.23 to 0.48 LSB), calibrated_inl (0.30 to 0.56 LSB)
+and sndr (59.34 to 60.84 dB) stay met. The model bench prints boundary_shift_lsb, the largest
+distance of a boundary from its whole value on the value scale: 0.20 to 0.57 LSB.
+
+With every unit's mismatch four times the kit's:
+
+| Sample | Corrected DNL (LSB) | Before | Corrected INL (LSB) | Before | SNDR (dB) | Before | SNDR, nominal weights (dB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.48 | 1.00 | 0.87 | 0.68 | 57.58 | 58.47 | 57.57 |
+| 2 | 0.54 | 1.12 | 0.79 | 0.75 | 58.36 | 58.68 | 52.98 |
+| 3 | 0.58 | 0.83 | 0.87 | 0.58 | 58.01 | 58.78 | 52.79 |
+| 4 | 0.61 | 1.06 | 0.65 | 0.64 | 58.96 | 59.07 | 57.69 |
+| 5 | 0.68 | 1.12 | 0.85 | 0.68 | 56.90 | 58.34 | 55.20 |
+
+wide_dnl and wide_inl are met in all five. wide_sndr misses in sample 5 by 0.10 dB. On these
+arrays values lie off their whole values by up to about 0.9 LSB, and whole-value boundaries miss
+codes along the whole range (64 missing codes in an ideal ramp of sample 5). The boundaries that
+take them away move runs of codes by up to 0.85 LSB, which raises the rms INL from 0.31 to 0.41
+LSB in sample 5 and costs 1.4 dB of SNDR at 49.8 kHz. In that array no boundary set was found
+that meets the DNL and the SNDR together: the first pass's least worst cost is 1.41, above the
+0.8 that the second pass is given. Weighing the squared distances two and four times harder in
+the second pass gave the same codes in that sample.
+
+### 7.3 Noise budget
+
+With 750 uV of comparator noise the array without mismatch gives 57.42 dB at tt (noise_budget,
+not met) and the five mismatch samples 56.55 to 57.02 dB. With 800 uV, the design review's
+figure for row 12, the array without mismatch gives 56.99 dB (noise_budget_800, met) and a run
+of the five samples, outside the configuration, 56.09 to 56.63 dB (before the code boundaries,
+which leave these arrays' codes nearly unchanged). The budget's arithmetic adds 564 uV of
+quantization, 114 uV of kT/C noise and the comparator's noise in quadrature, which gives 56.99
+dB at 750 uV. The model at 750 uV reads as 900 uV in all, so the comparator adds about 690 uV,
+85% of its variance: a wrong decision near the end of a conversion, where the residue lies
+within the noise of the threshold, errs by less than the noise. So 750 uV sits at the edge of
+the budget, and the row can be met only by an array with more error, which the design does not
+take.
+
+### 7.4 Tests
+
+tests/test_linearity.py checks that nominal weights give whole-value boundaries and the same
+codes as the whole part, that C4 0.3 LSB heavy or light loses its missing code (1.0 LSB to at
+most 0.35 LSB, INL at most 0.45 LSB), that C6 0.3 LSB heavy keeps every boundary within 1 LSB of
+its whole value, that a well-matched array (C5 0.1 LSB off either way) keeps its DNL of 0.125
+LSB, that the measured weights of wide sample 1 give at most 0.5 LSB DNL and 0.9 LSB INL on an
+ideal ramp, and that garbled weights or boundaries fail. Mutants of the code were run against
+these tests by hand: a boundary at a value instead of between two values, ramp inputs counted
+twice, a boundary half an LSB off, a doubled SLACK, a doubled INL weight or halved DNL weight in
+the first pass, and a second pass without the width term are caught; a first-pass width error
+taken against 2 instead of 1 and a halved INL weight are not, because the second pass alone gives
+the same codes on these cases.
