@@ -18,7 +18,7 @@ LAYOUT     := build/layout/cdac_array.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit random-inputs crossings large-input mismatch logic-bench flow clean
+.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit random-inputs crossings large-input mismatch mismatch-offset logic-bench flow clean
 
 all: netlists logic layout
 
@@ -104,6 +104,10 @@ large-input: all build/.python-packages
 
 mismatch: all build/.python-packages
 	signoff sim benches/mismatch.toml weight --corner tt --samples 3 -j 3 --out build/signoff/mismatch
+
+# Offset of the macro's own comparator on four mismatch samples, outside CI
+mismatch-offset: all build/.python-packages
+	signoff sim benches/mismatch.toml macro_offset --corner tt --samples 4 -j 4 --out build/signoff/mismatch_offset
 
 # Conversions after inputs at the pins' limits, at tt and fast, outside CI
 .PHONY: overrange

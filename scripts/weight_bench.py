@@ -132,6 +132,69 @@ def body_of(deck):
     return "\n".join(lines)
 
 
+def macro_instance(body):
+    """The conversion deck's include lines and its macro instance (with continuations)."""
+    lines = body.split("\n")
+    includes = [line for line in lines if line.lower().startswith(".include")]
+    start = next((index for index, line in enumerate(lines) if line.lower().startswith("xdut ")), None)
+    if start is None:
+        raise ValueError("the conversion deck holds no macro instance xdut")
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    return includes, lines[start:end]
+
+
+def macro_comparator_deck(header, netlist, corner, vcm, offset_range, steps, clock_at=25e-9, decide_at=45e-9):
+    """The offset of the macro's own comparator by bisection on its inputs. The macro
+    is the deck's first instance, as in the test-mode run, so on a mismatch sample the
+    kit draws the same deviations for every device. Sources after it hold the top
+    plates and CLKC, so the array, the sampling switches and the ready loop stand idle
+    and the logic stays in reset. The macro has no DC operating point with its boot
+    capacitors uncharged, so each run starts from zero with the supplies ramping in
+    10 ns, as the whole-circuit benches do. One decision a run, read from the sign of
+    XP - XN once the latch has taken over."""
+    includes, instance = macro_instance(body_of(CONVERSION_DECK))
+    lines = ["* offset of the macro's comparator", f".include {header}", f".include {netlist}", *includes,
+             *instance,
+             "vvdd vdd 0 pwl(0 0 10n {vdd})", "vvrefp vrefp 0 pwl(0 0 10n {vrefp})", "vvrefn vrefn 0 {vrefn}",
+             "vvcm vcm 0 pwl(0 0 10n {vcm})", "vvinp vinp 0 pwl(0 0 10n {vcm})", "vvinn vinn 0 pwl(0 0 10n {vcm})",
+             "vclk clk 0 0", "vrst rst_n 0 0", "vten ten 0 0",
+             "vtc3 tc3 0 0", "vtc2 tc2 0 0", "vtc1 tc1 0 0", "vtc0 tc0 0 0",
+             f"vtopp_offset xdut.topp 0 dc {vcm:.9g}",
+             f"vtopn_offset xdut.topn 0 dc {vcm:.9g}",
+             f"vclkc_offset xdut.clkc 0 pwl(0 0 {clock_at:g} 0 {clock_at + 0.1e-9:g} {{vdd}})",
+             *corner,
+             ".options method=gear reltol=1e-4",
+             ".control",
+             "set num_threads=1",
+             f"let low = {-offset_range:g}",
+             f"let high = {offset_range:g}",
+             "let step = 0",
+             f"while step < {steps}",
+             "  let middle = (low + high)/2",
+             f"  let positive = {vcm:.9g} + middle/2",
+             f"  let negative = {vcm:.9g} - middle/2",
+             "  alter vtopp_offset = $&positive",
+             "  alter vtopn_offset = $&negative",
+             f"  tran 0.25n {decide_at:g} uic",
+             "  let last = length(time) - 1",
+             "  let decided = v(xdut.xp)[last] - v(xdut.xn)[last]",
+             "  if decided > 0",
+             "    let high = middle",
+             "  else",
+             "    let low = middle",
+             "  end",
+             "  let step = step + 1",
+             "end",
+             "let offset_flip_uv = 1e6*(low + high)/2",
+             "print offset_flip_uv",
+             "show c : capacitance",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def ac_point(source, magnitude, name, expression):
     """Control lines of one 1 MHz AC run driven by a single source, printing one result."""
     return [f"alter @{source}[acmag] = {magnitude}", "ac lin 1 1meg 1meg",

@@ -248,3 +248,18 @@ def test_a_top_plate_load_shrinks_every_weight_alike(tmp_path):
     expected = (0.5 / (total + 20.5) + 0.5 / (total + 20)) * weights / sar.LSB
     assert loaded == pytest.approx(expected, rel=1e-9)
     assert loaded / bare == pytest.approx(np.full(11, loaded[0] / bare[0]), rel=1e-12)
+
+
+def test_macro_offset_deck_holds_the_macro_first():
+    deck = weight_bench.macro_comparator_deck("header.spice", "cells.spice", [".param vcm=0.5"], 0.5, 0.08, 13)
+    lines = [line for line in deck.split("\n") if line and not line.startswith(("*", ".", "+"))]
+    # the macro is the first element, as in the test-mode deck, so the kit draws alike
+    assert lines[0].startswith("xdut ")
+    held = [line for line in lines if line.startswith(("vtopp_offset", "vtopn_offset", "vclkc_offset"))]
+    assert [line.split()[1] for line in held] == ["xdut.topp", "xdut.topn", "xdut.clkc"]
+    assert "while step < 13" in deck and "v(xdut.xp)[last] - v(xdut.xn)[last]" in deck
+
+
+def test_macro_instance_needs_the_macro():
+    with pytest.raises(ValueError):
+        weight_bench.macro_instance(".include a.spice\nvvdd vdd 0 1.2\n")

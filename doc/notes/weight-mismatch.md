@@ -71,3 +71,30 @@ by hand, not a run of the sample. For sample 2 it gives -0.830 mV against a
 fit of +0.25 to +0.375 LSB. The whole-circuit samples were not run again with
 the model. The row on samples stays on the pending list (weight_mismatch)
 until the model can take the offset of the whole circuit's own comparator.
+
+## Offset of the macro's own comparator
+
+`make mismatch-offset` (benches/mismatch.toml, bench macro_offset, outside CI) bisects the
+offset of the comparator inside the macro on the four samples above. Its deck holds the macro as
+its first instance, as the test-mode deck does, holds the top plates and CLKC with sources after
+it, and starts from zero with the supplies ramping in 10 ns, since the macro has no DC operating
+point with its boot capacitors uncharged. Each decision is read 20 ns after CLKC rises, because
+the comparator integrates for about 7 ns at tt. The same bench runs the test-mode deck for 2 ns
+and compares the two decks' capacitor tables: all 561 capacitors listed by both are equal on
+every sample (row macro_offset_draw), while 160 of them differ between samples 1 and 2, so the
+offset deck holds the test-mode run's draw. Runs of 2026-12-24, 278 to 293 CPU-s a sample.
+
+| Sample | Macro's comparator | Comparator alone | Input offset fitted to the transistor halves |
+|---|---|---|---|
+| 1 | 4.502 mV | 1.455 mV | 1.34 to 1.53 mV |
+| 2 | -1.904 mV | -0.830 mV | 0.49 to 0.73 mV |
+| 3 | 1.240 mV | 4.385 mV | 3.17 to 3.48 mV |
+| 4 | 2.588 mV | -1.748 mV | 4.33 to 4.45 mV |
+
+The model decides on (TOPP - TOPN) plus its offset, so its offset and the fitted input offset
+should agree if the comparator were the only source. They differ by 1.8 to 3.1 mV in every
+sample, so the two sampling switches add an offset of that size: the charge that each switch
+leaves on its top plate at the sampling edge differs with its devices' draw. So the model needs
+the macro's whole input-referred offset, which only a run that samples (a bisection on VINP -
+VINN over the macro's first decision, about 250 ns of the whole circuit a step) gives; none was
+built, and the whole-circuit samples were not run again.
