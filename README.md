@@ -86,7 +86,7 @@ project's CI took 3,649 s for commit 999b924; `.ci/run` took 4,533 s on 8 cores 
 a99d3e4 and 4,887 s for a5966bc, with 15,733 and 17,513 CPU-s in the six whole-circuit runs,
 more than a two-core machine runs in 120 minutes (doc/notes/whole-circuit-runs.md). `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
-`make large-input`, `make mismatch`, `make crossings`, `make random-inputs`, `make overrange` and
+`make large-input`, `make mismatch`, `make mismatch-offset`, `make crossings`, `make random-inputs`, `make overrange` and
 `make c1-copy` run the cases that stay outside CI.
 `make logic-bench` and `make flow` run the logic's bench and its OpenROAD flow alone. The
 datasheet's plots are drawn by `python3 scripts/plots.py RUN/model_curves.npz --title TEXT` from
