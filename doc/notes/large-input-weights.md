@@ -158,3 +158,57 @@ In the copy, `signoff run signoff/cdac_array.toml` passes DRC, LVS and extractio
 error is 16.39 LSB at tt, slow and fast against 1.5 LSB, because nominal reconstruction takes C1
 as 192 LSB, and the configuration's layout fault no longer applies to the changed placement
 table. The verdict is therefore SIGNOFF FAIL, as expected for this copy.
+
+## 8. Runs with the NAND ready loop, and the trace at fast_low
+
+`make large-input` was run again on 2026-12-24 on commit 9f82b0e (schematic blocks with the NAND
+ready loop and the inverter-chain delay, extracted array). The benches ran side by side with
+other work on an 8-core machine; the CPU times are ngspice's own.
+
+| Case | Corner | Transistors | Charge balance | Error | Worst pair | Offset for 8 of 8 halves | CPU time |
+|---|---|---|---|---|---|---|---|
+| C1, +0.93 V | fast | 5.121 LSB | 5.121 LSB | 0.000 LSB | 0.000 LSB | -0.05 LSB | 1,965 s |
+| C1, -0.93 V | fast | 5.579 LSB | 5.579 LSB | 0.000 LSB | 0.000 LSB | +0.02 LSB | 1,845 s |
+| C1, +0.93 V | fast_low | 4.871 LSB | 5.121 LSB | 0.250 LSB | 0.500 LSB | +0.45 LSB | 2,142 s |
+| C1, -0.93 V | fast_low | 5.357 LSB | 5.579 LSB | 0.222 LSB | 0.445 LSB | -0.48 LSB | 2,072 s |
+| C8, mid-scale | fast | 7.606 LSB | 7.606 LSB | 0.000 LSB | 0.000 LSB | -0.03 LSB | 2,018 s |
+
+At the fast corner all four C1 pairs now agree bit for bit, so the 0.1 LSB aim is met there, and
+C8 agrees too. At fast_low the two C1 cases miss by the same amounts as before.
+
+The pair at +0.93 V at fast_low was traced by running the same deck again (its weight_tran.sp)
+with the top plates, the LSB-side nodes, DECP, CLKC, BITCLK, CONV_EN, all bottom plates, the
+references, the inputs and one boot gate saved, 2,100 CPU-s. For each half the table compares
+TOPP - TOPN 20 ps before each CLKC edge, in LSB, with charge balance from the held input on the
+macro's weights (the weight bench's macro_w1 to macro_w11), the decision taken being the
+transistors' own. It gives the in-reach half of the first pair (held input 476.282 LSB); the
+other three in-reach halves differ from it by less than 0.015 LSB.
+
+| Cycle | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Measured (LSB) | 293.746 | 187.244 | 126.347 | 80.676 | 50.232 | 19.787 | 4.560 | -3.009 | 0.796 | -1.090 | -0.133 |
+| Measured less balance (LSB) | +0.202 | +0.303 | +0.341 | +0.363 | +0.379 | +0.392 | +0.403 | +0.414 | +0.423 | +0.432 | +0.439 |
+
+What the trace shows:
+
+- The sampling is exact: 1 ns before the sampling edge the top-plate difference equals the held
+  input within 0.002 LSB in all nine conversions. The edge itself moves it by -0.24 LSB in the
+  plain conversion.
+- Every decision has the sign of the measured difference, so the comparator is right, and no
+  step is lost.
+- The residue runs above charge balance by 0.20 LSB at cycle 2 and by 0.44 LSB at cycle 12. The
+  rise is 0.10 LSB across the C2 step, 0.04 across C3, 0.02 across C4, and about 0.01 LSB a cycle
+  from C6 on, whatever the step. So two effects add. The early steps are smaller than linear
+  charge balance by 0.09% (C2) to 0.02% (C5), while the top plates are still far from VCM
+  (0.78 and 0.21 V at cycle 2), where the other blocks' load on a top plate is larger than at VCM:
+  an AC run of the load deck at fast_low gives 10.52 fF at 0.5 V, 12.37 fF at 0.8 V and 13.65 fF
+  at 0.95 V, and the same figures at fast. The rest is a drift of about 0.01 LSB each 10 ns
+  cycle, which the hold droop of the sampling switch gives; the droop bench reads 0.275 LSB over
+  a conversion at fast_low (doc/notes/corner-crossings.md), within its 0.5 LSB row.
+- The conversion takes 125 ns from the sampling edge to the last decision at fast_low.
+
+No device is wrong: the bench's charge balance takes the load at VCM as linear and the hold as
+perfect, and at fast_low the two together move an in-reach half near full scale by about 0.45 LSB,
+which flips the pairs whose residue lies within that distance of a threshold. A tester's
+estimator drops every pair with a half beyond the reach, so none of these halves reaches a
+stored weight. The 0.1 LSB aim at fast_low stays unmet.
