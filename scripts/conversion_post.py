@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sar  # noqa: E402
 
-RATE = 100e3
+RATE     = 100e3
+LOW_RATE = 10e3
 OUTPUTS = [f"v(dout{bit})" for bit in range(11, -1, -1)]
 SOURCES = {"vdd": ("v(vdd)", "i(vvdd)"), "vrefp": ("v(refp)", "i(vvrefp)"), "vcm": ("v(cm)", "i(vvcm)")}
 QUIET_AFTER_DONE = 50e-9
@@ -47,8 +48,9 @@ def conversions(wave):
     return found
 
 
-def power(wave, records):
-    """Supply power at 100 kS/s for each source, from whole bench periods and a quiet tracking window."""
+def energy_and_static(wave, records):
+    """(energy per conversion in J, static power in W) of each source, from whole bench
+    periods and the quiet window between DONE and the next tracking phase."""
     time = wave["time"]
     if len(records) < 3:
         raise ValueError("power needs at least three conversions")
@@ -57,13 +59,18 @@ def power(wave, records):
     if "time" not in records[-2]:
         raise ValueError("power needs a finished conversion for its quiet window")
     quiet = (records[-2]["sample"] + records[-2]["time"] + QUIET_AFTER_DONE, records[-2]["end"] - QUIET_BEFORE_TRACK)
-    split = {}
+    found = {}
     for name, (volts, amps) in SOURCES.items():
         delivered = -wave[volts] * wave[amps]
         static = sar.mean_over(time, delivered, *quiet)
         energy = (sar.mean_over(time, delivered, start, stop) - static) * (stop - start) / periods
-        split[name] = abs(energy * RATE + static)
-    return split
+        found[name] = (energy, static)
+    return found
+
+
+def power(wave, records, rate=RATE):
+    """Supply power of each source at the given conversion rate."""
+    return {name: abs(energy * rate + static) for name, (energy, static) in energy_and_static(wave, records).items()}
 
 
 def cpu_seconds(folder):
@@ -137,6 +144,15 @@ def main(folder):
     for name, watts in split.items():
         print(f"power_{name}_uw = {watts * 1e6:.4f}")
     print(f"power_uw = {sum(split.values()) * 1e6:.4f}")
+
+    # power at 10 kS/s, the same energy per conversion over the longer period
+    split = power(wave, records, LOW_RATE)
+    for name, watts in split.items():
+        print(f"power_10k_{name}_uw = {watts * 1e6:.4f}")
+    print(f"power_10k_uw = {sum(split.values()) * 1e6:.4f}")
+    found = energy_and_static(wave, records)
+    print(f"energy_pj = {sum(energy for energy, _ in found.values()) * 1e12:.3f}")
+    print(f"static_uw = {sum(abs(static) for _, static in found.values()) * 1e6:.4f}")
     print(f"cpu_s = {cpu_seconds(folder):.1f}")
     print(f"analysis_wall_s = {analysis_seconds(Path(folder) / 'run.log'):.1f}")
 

@@ -79,6 +79,11 @@ def test_ideal_codes_and_power(tmp_path, capsys):
     static = VDD * STATIC_AMPS
     assert found["power_vdd_uw"] == pytest.approx((static + VDD * CHARGE * 100e3) * 1e6, rel=0.02)
     assert found["power_uw"] == pytest.approx(found["power_vdd_uw"])
+    # ten times fewer conversions: the static part stays, the switching part falls tenfold
+    assert found["power_10k_vdd_uw"] == pytest.approx((static + VDD * CHARGE * 10e3) * 1e6, rel=0.02)
+    assert found["power_10k_uw"] == pytest.approx(found["power_10k_vdd_uw"])
+    assert found["energy_pj"] == pytest.approx(VDD * CHARGE * 1e12, rel=0.02)
+    assert found["static_uw"] == pytest.approx(static * 1e6, rel=0.02)
 
 
 def test_wrong_code_is_seen(tmp_path, capsys):
