@@ -15,6 +15,7 @@ CONFIG     := signoff/ortolan.toml
 KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT     := build/layout/cdac_array.gds
+SWITCH     := build/layout/sar_bootstrap.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
@@ -41,7 +42,7 @@ $(LOGIC): build/logic/sar_logic.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_CELLS) $@
 
 # Magic exits with 0 after a script error, so the target checks that the GDS was written.
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(SWITCH)
 
 $(LAYOUT): layout/cdac_array.tcl
 	@mkdir -p build/layout
@@ -49,9 +50,19 @@ $(LAYOUT): layout/cdac_array.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-layout-png: doc/images/cdac_array.png
+$(SWITCH): layout/sar_bootstrap.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/sar_bootstrap.log 2>&1
+	test -s $@ || { tail -20 build/layout/sar_bootstrap.log; exit 1; }
+
+layout-png: doc/images/cdac_array.png doc/images/sar_bootstrap.png
 
 doc/images/cdac_array.png: $(LAYOUT) scripts/layout_png.py
+	@mkdir -p doc/images
+	$(KLAYOUT_PY) scripts/layout_png.py $< $@
+
+doc/images/sar_bootstrap.png: $(SWITCH) scripts/layout_png.py
 	@mkdir -p doc/images
 	$(KLAYOUT_PY) scripts/layout_png.py $< $@
 

@@ -13,6 +13,8 @@ import klayout.lay as lay
 WIDTH      = 1200
 HEIGHT     = 600
 SHOWN      = {(30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (36, 0), (125, 0), (126, 0)}
+DEVICES    = {(1, 0), (5, 0), (8, 0), (10, 0), (19, 0), (29, 0), (31, 0)}
+GATE       = (5, 0)
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
@@ -33,11 +35,13 @@ def main(gds, png):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(PROPERTIES))
 
-    # only the metals, vias and MIM plates of the array
+    # the upper metals, vias and MIM plates, and the device layers where the cell has gates
     layout = view.cellview(0).layout()
+    present = {(info.layer, info.datatype) for info in layout.layer_infos()}
+    shown = SHOWN | DEVICES if GATE in present else SHOWN
     for layer in view.each_layer():
         info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
-        layer.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        layer.visible = info is not None and (info.layer, info.datatype) in shown
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), WIDTH, HEIGHT)
