@@ -225,30 +225,37 @@ def comparator_deck(header, netlist, corner, vcm):
              body.split(".control", 1)[1].split(".endc")[0],
              "setplot const",
              f"let window = tran1.clock_at + {DECISION_WINDOW:g}*(tran1.common_at - tran1.clock_at)",
-             f"let low = {-OFFSET_RANGE:g}",
-             f"let high = {OFFSET_RANGE:g}",
-             "let step = 0",
-             f"while step < {OFFSET_STEPS}",
-             "  let middle = (low + high)/2",
-             f"  let positive = {vcm:.9g} + middle/2",
-             f"  let negative = {vcm:.9g} - middle/2",
-             "  alter vinp_offset = $&positive",
-             "  alter vinn_offset = $&negative",
-             "  tran 0.25n $&window",
-             "  let last = length(time) - 1",
-             "  let decided = v(xp_offset)[last] - v(xn_offset)[last]",
-             "  if decided > 0",
-             "    let high = middle",
-             "  else",
-             "    let low = middle",
-             "  end",
-             "  let step = step + 1",
-             "end",
+             *bisection_lines("vinp_offset", "vinn_offset", vcm, OFFSET_RANGE, OFFSET_STEPS,
+                              "tran 0.25n $&window", "v(xp_offset)[last] - v(xn_offset)[last]"),
              "let offset_flip_uv = 1e6*(low + high)/2",
              "print offset_flip_uv",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bisection_lines(positive, negative, vcm, offset_range, steps, run, decided):
+    """Control lines that bisect the differential input of two sources about vcm
+    until the decision (positive when the first side wins) flips, in steps runs."""
+    return [f"let low = {-offset_range:g}",
+            f"let high = {offset_range:g}",
+            "let step = 0",
+            f"while step < {steps}",
+            "  let middle = (low + high)/2",
+            f"  let positive = {vcm:.9g} + middle/2",
+            f"  let negative = {vcm:.9g} - middle/2",
+            f"  alter {positive} = $&positive",
+            f"  alter {negative} = $&negative",
+            f"  {run}",
+            "  let last = length(time) - 1",
+            f"  let decided = {decided}",
+            "  if decided > 0",
+            "    let high = middle",
+            "  else",
+            "    let low = middle",
+            "  end",
+            "  let step = step + 1",
+            "end"]
 
 
 def comparator_figures(text):

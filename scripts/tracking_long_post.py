@@ -52,21 +52,10 @@ def weakest_boot(boots):
 
 def main(folder):
     wave = sar.read_wrdata(Path(folder) / "tracking_long.dat", COLUMNS)
-    time = wave["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD") or wave["v(vdd)"][-1])
 
     # held values against the source
-    source = wave["v(srcp)"] - wave["v(srcn)"]
-    output = wave["v(topp)"] - wave["v(topn)"]
-    edges, held = tracking_post.held_values(time, wave["v(clk)"], output, vdd / 2)
-    if edges.size != SAMPLES:
-        raise ValueError(f"expected {SAMPLES} sampling edges, found {edges.size}")
-    delay, gain, offset, residue = tracking_post.fit_delay(time, source, edges, held)
-    print(f"samples = {edges.size}")
-    print(f"tracking_gain = {gain:.6f}")
-    print(f"tracking_offset_mv = {offset * 1e3:.4f}")
-    print(f"delay_ns = {delay * 1e9:.4f}")
-    print(f"sampled_error_lsb = {np.max(np.abs(residue)) / sar.LSB:.4f}")
+    edges = tracking_post.report_fit(wave, vdd, SAMPLES)
 
     # boot voltage at the end of each high time
     volts, instance, index = weakest_boot(boot_voltages(wave, edges))

@@ -142,25 +142,34 @@ def netlist_path(folder):
     return Path(__file__).resolve().parent.parent / "build" / "xschem" / f"{CELL}.spice"
 
 
-def main(folder):
-    devices = read_devices(netlist_path(folder))
-    if not devices:
-        raise ValueError(f"{CELL} holds no MOSFET")
-    wave = sar.read_wrdata(Path(folder) / "tracking.dat", wanted_columns(devices))
-    wave = {name.lower(): column for name, column in wave.items()}
+def report_fit(wave, vdd, samples=None):
+    """Print the fit of the held differential values to the differential source;
+    return the sampling edges. With samples given, that many edges must be found."""
     time = wave["time"]
-    vdd = float(os.environ.get("SIGNOFF_VDD") or wave["v(vdd)"][-1])
-
-    # held values against the source
     source = wave["v(srcp)"] - wave["v(srcn)"]
     output = wave["v(topp)"] - wave["v(topn)"]
     edges, held = held_values(time, wave["v(clk)"], output, vdd / 2)
+    if samples is not None and edges.size != samples:
+        raise ValueError(f"expected {samples} sampling edges, found {edges.size}")
     delay, gain, offset, residue = fit_delay(time, source, edges, held)
     print(f"samples = {edges.size}")
     print(f"tracking_gain = {gain:.6f}")
     print(f"tracking_offset_mv = {offset * 1e3:.4f}")
     print(f"delay_ns = {delay * 1e9:.4f}")
     print(f"sampled_error_lsb = {np.max(np.abs(residue)) / sar.LSB:.4f}")
+    return edges
+
+
+def main(folder):
+    devices = read_devices(netlist_path(folder))
+    if not devices:
+        raise ValueError(f"{CELL} holds no MOSFET")
+    wave = sar.read_wrdata(Path(folder) / "tracking.dat", wanted_columns(devices))
+    wave = {name.lower(): column for name, column in wave.items()}
+    vdd = float(os.environ.get("SIGNOFF_VDD") or wave["v(vdd)"][-1])
+
+    # held values against the source
+    report_fit(wave, vdd)
 
     # stress over the sine and the overrange input
     per_device, (volts, instance, name, pair) = worst_stress(wave, devices)
