@@ -392,8 +392,11 @@ digitise its weight.
    * - 41
      - Low-range power target inconsistent with the power split
      - minor
-     - Not built yet: the 10 kS/s range comes after the whole-circuit repairs.
-     - Pending (signoff/pending).
+     - Low range budgeted as energy per conversion times the rate plus the
+       static power, both from the conversion run.
+     - Conversion bench (project row power_10k, tt, CI of 9898203): 0.266 uW
+       at tt from 22.0 pJ and 0.046 uW static, 0.176 uW at slow, 1.613 uW
+       at fast over a leakage floor of 1.323 uW.
    * - 42
      - DOUT is not held through tracking
      - minor

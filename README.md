@@ -27,7 +27,7 @@ done outside the macro.
 The table below gives the specification's rows and the project's own rows, as the datasheet
 (doc/datasheet.md) does. The transistor figures are from the schematics of every block with the
 CDAC array drawn and extracted (layout/cdac_array.tcl). Unless a row says otherwise, the figures
-are from `.ci/run` of 2026-12-24 on a clean clone of commit a99d3e4: the whole-circuit rows
+are from `.ci/run` of 2026-12-24 on a clean clone of commit 9898203: the whole-circuit rows
 (code error, power, conversion time and CPU), the block rows, the array alone (`signoff run
 signoff/cdac_array.toml`) and the model rows, which cover five fixed-seed samples a corner.
 signoff/pending gives the reason for every row that is not met.
@@ -36,6 +36,7 @@ signoff/pending gives the reason for every row that is not met.
 |---|---|---|---|
 | conversion_tt, conversion (code error after best fit, eight held inputs) | 2 LSB, 4 LSB | 0.433, 0.622, 0.611 LSB | met |
 | power at 100 kS/s | 15 uW | 2.258 uW at tt (VDD 2.182, VREFP 0.070, VCM 0.006) | met |
+| power_10k, power at 10 kS/s from each run's energy per conversion and static power (project, tt) | 1.5 uW | 0.266 uW at tt (22.0 pJ, 0.046 uW static); 0.176 uW at slow, 1.613 uW at fast with 1.323 uW of leakage | met |
 | weight, C1 on transistors against the model | 0.5 LSB | 0.000, 0.000, 0.000 LSB (C1 183.52, 184.14, 182.77 LSB on the macro's weights, on both) | met |
 | weight on four mismatch samples at tt (benches/mismatch.toml, outside CI) | 0.5 LSB | 0.875, 0.375, 0.250, 0.625 LSB against the earlier Python procedure (2026-12-23) | not met (doc/notes/weight-mismatch.md) |
 | shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.000, 0.000, 0.000 LSB | met |
@@ -43,6 +44,9 @@ signoff/pending gives the reason for every row that is not met.
 | settling at slow | 0.5 LSB | 0.0225 LSB | met |
 | droop at fast, from the sampling edge through a conversion | 0.5 LSB | 0.269 LSB | met |
 | tracking, 50 kHz full-scale sine | 0.5 LSB | 0.031, 0.081, 0.084 LSB | met |
+| tracking_long, CLK high for 50 us at 10 kS/s, 4.29 kHz full-scale sine (project) | 0.5 LSB | 0.042, 0.091, 0.288 LSB, lowest boot voltage 1.061, 0.993, 0.845 V | met |
+| tracking_long_delay, delay of the same fit (project) | 3 ns | 5.2, 3.7, 45.1 ns | not met: the boot node leaks about 3.3 nA at fast and the fit takes the resulting error as delay; held at 0 to 5 ns the fast error is 0.73 to 0.80 LSB (doc/notes/sampling-switch-layout.md) |
+| drawn sampling switch alone, extracted, tracking row (sar_bootstrap) | 0.5 LSB | 0.107, 0.152, 0.071 LSB; DRC clean; LVS open while the schematic keeps its estimated wire loads | met, LVS open |
 | comparator noise (stretch, estimate from .noise) | 300 uV | 213, 162, 277 uV | met |
 | calibrated_dnl (model, signoff sim of 2026-12-24 on 6eae270, code boundaries from the measured weights) | 0.7 LSB | 0.29 to 0.48, 0.23 to 0.41, 0.23 to 0.45 LSB | met (doc/notes/model-linearity.md, section 7) |
 | calibrated_inl (model, same runs) | 1.0 LSB | 0.30 to 0.52, 0.31 to 0.56, 0.32 to 0.54 LSB | met |
@@ -56,7 +60,7 @@ signoff/pending gives the reason for every row that is not met.
 | conversion_time, CONV_EN to DONE (project) | 700 ns | 150, 345, 90 ns | met |
 | startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
 | test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
-| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,339 and 2,348, 3,621 and 3,566, 1,935 and 1,924 s | not met, out of reach after three recorded attempts (doc/notes/whole-circuit-runs.md, timestep-stops.md, cpu-solver.md) |
+| conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,348 and 2,384, 3,579 and 3,525, 1,910 and 1,927 s | not met, out of reach after three recorded attempts (doc/notes/whole-circuit-runs.md, timestep-stops.md, cpu-solver.md) |
 | decision_lag, DECP settled before its latch's gate made_q[k] (project) | at least 0.3 ns | 0.69, 1.02, 0.52 ns | met |
 | decision_hold, DECP still valid after made_q[k] rises (project) | at least 0.3 ns | 1.14, 1.94, 0.74 ns | met |
 | loop_clkc_edges, ready loop on 0.5 ns BITCLK pulses (project) | 0 edges | 0, 0, 0 | met |
@@ -83,8 +87,8 @@ This one passes the tests of the measurement scripts:
 `.ci/run` builds everything, runs the tests and runs `signoff run` whole on every configuration
 in signoff/. The whole-circuit conversion and weight runs take 36 to 67 CPU-minutes each, and the
 project's CI took 3,649 s for commit 999b924; `.ci/run` took 4,533 s on 8 cores for commit
-a99d3e4 and 4,887 s for a5966bc, with 15,733 and 17,513 CPU-s in the six whole-circuit runs,
-more than a two-core machine runs in 120 minutes (doc/notes/whole-circuit-runs.md). `make whole-circuit` runs both benches at tt, slow and fast
+a99d3e4, 4,887 s for a5966bc and 4,557 s for 9898203, with 15,733, 17,513 and 15,673 CPU-s in
+the six whole-circuit runs, more than a two-core machine runs in 120 minutes (doc/notes/whole-circuit-runs.md). `make whole-circuit` runs both benches at tt, slow and fast
 with eight times the time-out, and `make conversion` runs the conversion at tt the same way.
 `make large-input`, `make mismatch`, `make mismatch-offset`, `make crossings`, `make random-inputs`, `make overrange` and
 `make c1-copy` run the cases that stay outside CI.

@@ -71,8 +71,37 @@ whole-circuit conversion bench (schematic blocks with the extracted array).
 | CLK low after VDD is up, before the first sample | 300 | | | ns |
 | DOUT, TEST_SIGN valid | from DONE rising | | to CLK rising | |
 
-The sequence is the same at lower rates, but the 10 kS/s range with CLK high for up to 50 us
-is not characterised yet.
+The macro also runs in a low-power range at 10 to 100 kS/s. The sequence is the same, with the
+limits below. DOUT and TEST_SIGN stay valid from DONE rising until CLK rises, so at a low rate a
+host can read them at any time in the long CLK-low time, but not during tracking.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| CLK frequency | 10 | 100 | kHz |
+| CLK high time (tracking) | 0.2 | 50 | us |
+| CLK low time | 0.8 | | us |
+
+The supply power at a rate f is the energy per conversion times f plus the static power. The table
+below gives both from the whole-circuit conversion run at each corner (CI of 9898203 on 2026-12-24, schematic
+blocks with the extracted array), and the figure plots them against the rate.
+
+| Corner | Energy per conversion | Static power | Power at 10 kS/s | Power at 100 kS/s |
+|---|---|---|---|---|
+| tt | 22.0 pJ | 0.046 uW | 0.266 uW | 2.258 uW |
+| slow | 16.9 pJ | 0.005 uW | 0.176 uW | 1.708 uW |
+| fast | 28.9 pJ | 1.323 uW | 1.613 uW | 4.218 uW |
+
+The project row power_10k holds the power at 10 kS/s to 1.5 uW at tt. At fast the static power is
+the kit's leakage at 70 C and sets the floor of the range.
+
+![Power against rate](images/power_rate.png)
+
+Through a 50 us tracking time the boot capacitor of the sampling switch leaks. The tracking bench
+at 10 kS/s (CLK high for 50 us, 4.29 kHz full-scale sine, schematic switch) gives a sampled error
+of 0.042, 0.091 and 0.288 LSB at tt, slow and fast after a fit of gain, offset and delay, with the
+boot voltage down to 0.845 V at fast. The fit takes up a delay of 45 ns at fast, and with the
+delay held at 0 to 5 ns the fast error is 0.73 to 0.80 LSB, so tracking through 50 us is not yet
+shown at fast (row tracking_long_delay, doc/notes/sampling-switch-layout.md).
 
 DOUT and TEST_SIGN are valid from the rising edge of DONE until CLK rises. DOUT reads zero 0.3
 to 0.6 ns after CLK rises, so a host latches DOUT on the rising edge of DONE or at any time
