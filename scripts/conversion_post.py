@@ -68,9 +68,9 @@ def energy_and_static(wave, records):
     return found
 
 
-def power(wave, records, rate=RATE):
-    """Supply power of each source at the given conversion rate."""
-    return {name: abs(energy * rate + static) for name, (energy, static) in energy_and_static(wave, records).items()}
+def power(found, rate=RATE):
+    """Supply power of each source at the given conversion rate, from energy_and_static."""
+    return {name: abs(energy * rate + static) for name, (energy, static) in found.items()}
 
 
 def cpu_seconds(folder):
@@ -140,17 +140,17 @@ def main(folder):
     print(f"code_error_lsb = {error:.4f}")
 
     # power at 100 kS/s
-    split = power(wave, records)
+    found = energy_and_static(wave, records)
+    split = power(found)
     for name, watts in split.items():
         print(f"power_{name}_uw = {watts * 1e6:.4f}")
     print(f"power_uw = {sum(split.values()) * 1e6:.4f}")
 
     # power at 10 kS/s, the same energy per conversion over the longer period
-    split = power(wave, records, LOW_RATE)
+    split = power(found, LOW_RATE)
     for name, watts in split.items():
         print(f"power_10k_{name}_uw = {watts * 1e6:.4f}")
     print(f"power_10k_uw = {sum(split.values()) * 1e6:.4f}")
-    found = energy_and_static(wave, records)
     print(f"energy_pj = {sum(energy for energy, _ in found.values()) * 1e12:.3f}")
     print(f"static_uw = {sum(abs(static) for _, static in found.values()) * 1e6:.4f}")
     print(f"cpu_s = {cpu_seconds(folder):.1f}")

@@ -83,25 +83,28 @@ def boundaries(weights):
     if any(choice.size == 0 for choice in choices):
         raise ValueError("the weights leave a code without a boundary within reach")
 
-    def cost(n, squared=False):
+    # (worst-case cost, squared cost) of every pair of neighbouring choices
+    costs = [None]
+    for n in range(1, CODES - 1):
         width = edges[choices[n]][None, :] - edges[choices[n - 1]][:, None]
         place = np.abs(edges[choices[n]] - whole[n])[None, :]
-        step = (width - 1) ** 2 + place ** 2 if squared else np.maximum(np.abs(width - 1) / DNL_LIMIT, place / INL_LIMIT)
+        worst_case = np.maximum(np.abs(width - 1) / DNL_LIMIT, place / INL_LIMIT)
+        squared = (width - 1) ** 2 + place ** 2
         if not (inside[n] and inside[n - 1]):
-            step = np.zeros_like(step)
-        return np.where(width > 0, step, np.inf)
+            worst_case, squared = np.zeros_like(worst_case), np.zeros_like(squared)
+        costs.append((np.where(width > 0, worst_case, np.inf), np.where(width > 0, squared, np.inf)))
 
     worst = np.zeros(choices[0].size)
-    for n in range(1, CODES - 1):
-        worst = np.min(np.maximum(worst[:, None], cost(n)), axis=0)
+    for worst_case, _ in costs[1:]:
+        worst = np.min(np.maximum(worst[:, None], worst_case), axis=0)
     bound = max(float(np.min(worst)), SLACK)
     if not np.isfinite(bound):
         raise ValueError("the weights give no rising set of code boundaries")
 
     total = (edges[choices[0]] - whole[0]) ** 2 * inside[0]
     back = []
-    for n in range(1, CODES - 1):
-        options = total[:, None] + np.where(cost(n) <= bound, cost(n, squared=True), np.inf)
+    for n, (worst_case, squared) in enumerate(costs[1:], start=1):
+        options = total[:, None] + np.where(worst_case <= bound, squared, np.inf)
         back.append(np.argmin(options, axis=0))
         total = options[back[-1], np.arange(choices[n].size)]
     pick = int(np.argmin(total))

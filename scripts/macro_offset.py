@@ -20,20 +20,6 @@ import model_bench  # noqa: E402
 import weight_bench  # noqa: E402
 
 
-def capacitances(text):
-    """{device: capacitance text} of a 'show c' table."""
-    found, names = {}, []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0] == "device":
-            names = words[1:]
-        elif words and words[0] == "capacitance":
-            if len(words) - 1 != len(names):
-                raise ValueError("a 'show c' row does not match its devices")
-            found.update(zip(names, words[1:]))
-    return found
-
-
 def short_test_mode_deck(header, netlist, corner):
     """The test-mode deck of the weight bench, run for 2 ns only to list its capacitors."""
     body = weight_bench.body_of(weight_bench.CONVERSION_DECK)
@@ -55,19 +41,19 @@ def main():
         macro = model_bench.ngspice(weight_bench.macro_comparator_deck(header, netlist, corner, vcm, model_bench.OFFSET_RANGE,
                                                                        model_bench.OFFSET_STEPS), "macro_offset", folder)
         flip = model_bench.printed(macro, r"offset_flip_uv").get("offset_flip_uv")
-        if flip is None or abs(flip) * 1e-6 > model_bench.OFFSET_RANGE * (1 - 2.0 ** (1 - model_bench.OFFSET_STEPS)):
-            raise model_bench.BenchError("the macro's comparator does not flip inside the bisection's range")
+        if flip is None:
+            raise model_bench.BenchError("the macro's offset run printed no flip")
+        offset = model_bench.offset_of_flip(flip)
         test_mode = model_bench.ngspice(short_test_mode_deck(header, netlist, corner), "test_mode_caps", folder)
         alone, _ = model_bench.comparator_figures(model_bench.ngspice(model_bench.comparator_deck(header, netlist, corner, vcm),
                                                                       "comparator", folder))
+        ours, theirs = weight_bench.show_capacitances(macro), weight_bench.show_capacitances(test_mode)
     except (model_bench.BenchError, ValueError) as error:
         raise SystemExit(f"macro_offset: {error}")
-    ours, theirs = capacitances(macro), capacitances(test_mode)
     common = set(ours) & set(theirs)
     if not common:
         raise SystemExit("macro_offset: the runs listed no common capacitor")
-    # The model decides on (TOPP - TOPN) + offset, so its offset is minus the input at which it flips.
-    print(f"macro_comparator_offset_uv = {-flip:.1f}")
+    print(f"macro_comparator_offset_uv = {offset * 1e6:.1f}")
     print(f"comparator_offset_uv = {alone * 1e6:.1f}")
     print(f"capacitors_compared = {len(common)}")
     print(f"capacitors_differing = {sum(ours[name] != theirs[name] for name in common)}")

@@ -262,11 +262,16 @@ def comparator_figures(text):
     found = printed(text, r"offset_flip_uv|noise_uv")
     if set(found) != {"offset_flip_uv", "noise_uv"}:
         raise BenchError("the comparator run printed no offset or no noise")
-    flip = found["offset_flip_uv"] * 1e-6
+    return offset_of_flip(found["offset_flip_uv"]), found["noise_uv"] * 1e-6
+
+
+def offset_of_flip(flip_uv):
+    """The model's comparator offset in V from the input in uV at which a bisection flipped."""
+    flip = flip_uv * 1e-6
     if abs(flip) > OFFSET_RANGE * (1 - 2.0 ** (1 - OFFSET_STEPS)):
         raise BenchError(f"the comparator's decision does not change inside +-{OFFSET_RANGE * 1e3:g} mV")
     # The model decides on (TOPP - TOPN) + offset, so its offset is minus the input at which it flips.
-    return -flip, found["noise_uv"] * 1e-6
+    return -flip
 
 
 # ------------------------------------------------------------------------------

@@ -370,19 +370,28 @@ def model_pairs_on_model(netlist, header, couplings, references, temperature, pa
     return transistor_pairs(records), offset
 
 
-def unit_capacitances(log_text):
-    """Capacitance of every cap_cmim unit of the array, from the run's 'show c' table."""
-    units, names = {}, []
+def show_capacitances(log_text):
+    """{device: farads} of every 'show c' table in a run's log."""
+    found, names = {}, []
     for line in log_text.split("\n"):
         words = line.split()
         if words[:1] == ["device"]:
             names = words[1:]
-        elif words[:1] == ["capacitance"] and names:
-            for name, value in zip(names, words[1:]):
-                match = re.fullmatch(r"c\.xdut\.xarray\.(x[^.]+)\.c1", name)
-                if match:
-                    units[match[1]] = float(value)
+        elif words[:1] == ["capacitance"]:
+            if len(words) - 1 != len(names):
+                raise ValueError("a 'show c' row does not match its devices")
+            found.update(zip(names, map(float, words[1:])))
             names = []
+    return found
+
+
+def unit_capacitances(log_text):
+    """Capacitance of every cap_cmim unit of the array, from the run's 'show c' table."""
+    units = {}
+    for name, value in show_capacitances(log_text).items():
+        match = re.fullmatch(r"c\.xdut\.xarray\.(x[^.]+)\.c1", name)
+        if match:
+            units[match[1]] = value
     return units
 
 

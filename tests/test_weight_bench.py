@@ -263,3 +263,19 @@ def test_macro_offset_deck_holds_the_macro_first():
 def test_macro_instance_needs_the_macro():
     with pytest.raises(ValueError):
         weight_bench.macro_instance(".include a.spice\nvvdd vdd 0 1.2\n")
+
+
+SHOW_TABLE = """ Capacitor: Fixed capacitor
+     device c.xdut.xa.c1  c.xdut.xa.c2
+      model             cmim_core             cmim_core
+capacitance            4.6255e-14            3.8656e-13
+"""
+
+
+def test_capacitances_of_a_show_table():
+    assert weight_bench.show_capacitances(SHOW_TABLE) == {"c.xdut.xa.c1": 4.6255e-14, "c.xdut.xa.c2": 3.8656e-13}
+
+
+def test_garbled_show_table_fails():
+    with pytest.raises(ValueError):
+        weight_bench.show_capacitances(SHOW_TABLE.replace("3.8656e-13", ""))
