@@ -48,6 +48,14 @@ def conversions(wave):
     return found
 
 
+def reach_v(gain, offset):
+    """Differential input in V at which the best-fit line of the nominal reconstruction
+    reaches an end value, plus or minus 511.5 LSB, on the nearer side."""
+    if not gain > 0:
+        raise ValueError(f"a best-fit gain of {gain} codes per LSB has no reach")
+    return (sar.FULL_CODE - abs(offset)) / gain * sar.LSB
+
+
 def energy_and_static(wave, records):
     """(energy per conversion in J, static power in W) of each source, from whole bench
     periods and the quiet window between DONE and the next tracking phase."""
@@ -133,7 +141,7 @@ def main(folder):
         error, gain, offset = sar.best_fit_error(codes, ideal)
         print(f"gain = {gain:.5f}")
         print(f"offset_lsb = {offset:.3f}")
-        print(f"reach_v = {sar.FULL_CODE / gain * sar.LSB:.4f}")
+        print(f"reach_v = {reach_v(gain, offset):.4f}")
         for index, code in enumerate(codes, start=1):
             print(f"code{index}_lsb = {code:.1f}")
         print(f"conversion_ns = {max(record['time'] for record in judged) * 1e9:.3f}")

@@ -76,6 +76,7 @@ def test_ideal_codes_and_power(tmp_path, capsys):
     assert found["analysis_wall_s"] == pytest.approx(612.2, abs=0.1)
     assert found["code1_lsb"] == pytest.approx(0.93 / sar.LSB, abs=0.5)
     assert found["code2_lsb"] == pytest.approx(-0.93 / sar.LSB, abs=0.5)
+    assert found["reach_v"] == pytest.approx(511.5 * sar.LSB, abs=0.002)
     static = VDD * STATIC_AMPS
     assert found["power_vdd_uw"] == pytest.approx((static + VDD * CHARGE * 100e3) * 1e6, rel=0.02)
     assert found["power_uw"] == pytest.approx(found["power_vdd_uw"])
@@ -150,3 +151,16 @@ def test_sign_change_only_counts_while_done():
     assert conversion_post.sign_changes_while_done(sign_wave([0.5e-6, 2.5e-6])) == 0
     assert conversion_post.sign_changes_while_done(sign_wave([1.5e-6, 2.5e-6, 3.2e-6])) == 2
     assert conversion_post.sign_changes_while_done(sign_wave([3.2e-6, 1.5e-6])) == 2
+
+
+@pytest.mark.parametrize("offset", [3.0, -3.0])
+def test_reach_takes_the_nearer_end(offset):
+    # a gain of 0.95 codes per LSB reaches 511.5 codes at 538.4 LSB, and an offset
+    # of 3 codes brings one end 3.16 LSB nearer
+    assert conversion_post.reach_v(0.95, 0.0) == pytest.approx(511.5 / 0.95 * sar.LSB)
+    assert conversion_post.reach_v(0.95, offset) == pytest.approx(508.5 / 0.95 * sar.LSB)
+
+
+def test_reach_needs_a_positive_gain():
+    with pytest.raises(ValueError):
+        conversion_post.reach_v(0.0, 0.0)
