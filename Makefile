@@ -8,7 +8,7 @@ XSCHEM     ?= xschem
 YOSYS      ?= yosys
 MAGIC      ?= magic
 KLAYOUT_PY ?= $(PYTHON_EXE)
-CELLS      := sar_bootstrap cdac_array cdac_switch cdac_reset comparator ready_loop
+CELLS      := sar_bootstrap cdac_array cdac_switch cdac_input_switch cdac_reset comparator ready_loop
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 LOGIC      := build/logic/sar_logic.spice
 CONFIG     := signoff/ortolan.toml
@@ -19,7 +19,7 @@ SWITCH     := build/layout/sar_bootstrap.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit random-inputs crossings large-input mismatch mismatch-offset logic-bench flow clean
+.PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit random-inputs crossings full-scale large-input mismatch mismatch-offset logic-bench flow clean
 
 all: netlists logic layout
 
@@ -99,9 +99,10 @@ random-inputs: all build/.python-packages
 	signoff sim build/random_inputs/random_inputs.toml random_set1 random_set2 random_set3 random_set4 random_set5 \
 	  --corner tt,slow,fast -j $(RANDOM_JOBS) --out build/signoff/random_inputs
 
-# Each block's shortest bench at the crossings of the supply, temperature and
-# passive ranges, outside CI
-CROSSING_BENCHES := comparator_loop comparator_noise switch tracking settling droop
+# Each block's shortest bench, and the model for the reach of the array with
+# its loads, at the crossings of the supply, temperature and passive ranges,
+# outside CI
+CROSSING_BENCHES := comparator_loop comparator_noise switch input_switch tracking settling droop model
 
 crossings: all build/.python-packages
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow,fast_low,slow_bcs,fast_wcs \
@@ -120,12 +121,12 @@ mismatch: all build/.python-packages
 mismatch-offset: all build/.python-packages
 	signoff sim benches/mismatch.toml macro_offset --corner tt --samples 4 -j 4 --out build/signoff/mismatch_offset
 
-# Conversions after inputs at the pins' limits, at tt and fast, outside CI
-.PHONY: overrange
+# Conversions at the pins' limits and after them, at tt and fast, outside CI
+.PHONY: full-scale
 
-overrange: all build/.python-packages
-	$(PYTHON) scripts/overrange_deck.py --out build/overrange
-	signoff sim benches/overrange.toml overrange --corner tt,fast -j 2 --out build/signoff/overrange
+full-scale: all build/.python-packages
+	$(PYTHON) scripts/full_scale_deck.py --out build/full_scale
+	signoff sim benches/full_scale.toml full_scale --corner tt,fast -j 2 --out build/signoff/full_scale
 
 # Weight bench at tt on the tree and on a copy with C1 drawn as 13 Cu, outside CI.
 # The copy's C1 weight must come out 16 LSB above the tree's.

@@ -15,6 +15,7 @@
 .include ../build/xschem/sar_bootstrap.spice
 .include ../build/xschem/cdac_array.spice
 .include ../build/xschem/cdac_switch.spice
+.include ../build/xschem/cdac_input_switch.spice
 .include ../build/xschem/cdac_reset.spice
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/ready_loop.spice

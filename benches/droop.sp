@@ -6,6 +6,7 @@
 .include ../build/xschem/sar_bootstrap.spice
 .include ../build/xschem/cdac_array.spice
 .include ../build/xschem/cdac_switch.spice
+.include ../build/xschem/cdac_input_switch.spice
 .include ../build/xschem/cdac_reset.spice
 .include ../build/xschem/comparator.spice
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
@@ -16,8 +17,8 @@
 
 * d1 to d11 high: TOPP above TOPN at that decision, so the P plate goes to
 * VREFN and the N plate to VREFP
-.param vd=0.93
-.param d1=1 d2=1 d3=1 d4=1 d5=1 d6=1 d7=0 d8=1 d9=1 d10=1 d11=0
+.param vd=1.0
+.param d1=1 d2=1 d3=1 d4=1 d5=1 d6=1 d7=1 d8=0 d9=1 d10=0 d11=0
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -160,7 +161,7 @@ xarray  topp topn lsbp lsbn bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bn1 bn
 xswp1   upp1  dnp1  bp1  vrefp vcm vrefn vdd 0  cdac_switch
 xswp2   upp2  dnp2  bp2  vrefp vcm vrefn vdd 0  cdac_switch
 xswp3   upp3  dnp3  bp3  vrefp vcm vrefn vdd 0  cdac_switch
-xswp4   upp4  dnp4  bp4  vrefp vcm vrefn vdd 0  cdac_switch
+xswp4   upp4  dnp4  bp4  vrefp vcm vrefn vdd 0  rst inp  cdac_input_switch
 xswp5   upp5  dnp5  bp5  vrefp vcm vrefn vdd 0  cdac_switch
 xswp6   upp6  dnp6  bp6  vrefp vcm vrefn vdd 0  cdac_switch
 xswp7   upp7  dnp7  bp7  vrefp vcm vrefn vdd 0  cdac_switch
@@ -171,7 +172,7 @@ xswp11  upp11 dnp11 bp11 vrefp vcm vrefn vdd 0  cdac_switch
 xswn1   upn1  dnn1  bn1  vrefp vcm vrefn vdd 0  cdac_switch
 xswn2   upn2  dnn2  bn2  vrefp vcm vrefn vdd 0  cdac_switch
 xswn3   upn3  dnn3  bn3  vrefp vcm vrefn vdd 0  cdac_switch
-xswn4   upn4  dnn4  bn4  vrefp vcm vrefn vdd 0  cdac_switch
+xswn4   upn4  dnn4  bn4  vrefp vcm vrefn vdd 0  rst inn  cdac_input_switch
 xswn5   upn5  dnn5  bn5  vrefp vcm vrefn vdd 0  cdac_switch
 xswn6   upn6  dnn6  bn6  vrefp vcm vrefn vdd 0  cdac_switch
 xswn7   upn7  dnn7  bn7  vrefp vcm vrefn vdd 0  cdac_switch
@@ -202,31 +203,31 @@ let cases = 3
 let case = 0
 while case < cases
   if case = 0
-    alterparam vd=0.93
+    alterparam vd=1.0
     alterparam d1=1
     alterparam d2=1
     alterparam d3=1
     alterparam d4=1
     alterparam d5=1
     alterparam d6=1
-    alterparam d7=0
-    alterparam d8=1
+    alterparam d7=1
+    alterparam d8=0
     alterparam d9=1
-    alterparam d10=1
+    alterparam d10=0
     alterparam d11=0
   end
   if case = 1
-    alterparam vd=-0.93
+    alterparam vd=-1.0
     alterparam d1=0
     alterparam d2=0
     alterparam d3=0
     alterparam d4=0
     alterparam d5=0
     alterparam d6=0
-    alterparam d7=1
-    alterparam d8=0
+    alterparam d7=0
+    alterparam d8=1
     alterparam d9=0
-    alterparam d10=0
+    alterparam d10=1
     alterparam d11=1
   end
   if case = 2
@@ -246,11 +247,12 @@ while case < cases
   reset
   tran 0.5n 2.05u
 
-  * held difference just after the sampling edge
+  * held difference once C4 has left the inputs for VCM, 5 ns after the
+  * sampling edge with the LSB-node reset
   let vtopd = v(topp) - v(topn)
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   meas tran tsampled when v(clk)=$&half fall=1
-  let tstart = tsampled + 5e-9
+  let tstart = tsampled + 20e-9
   let tend = tsampled + 1.0e-6
   meas tran vstart find vtopd at=$&tstart
   meas tran vend find vtopd at=$&tend
@@ -297,7 +299,7 @@ while case < cases
   let droop_case_lsb = $droop_text
   let leak_p_case_na = $leakp_text
   let leak_n_case_na = $leakn_text
-  echo "case $&case: vd in the order 0.93, -0.93, mid-scale"
+  echo "case $&case: vd in the order 1.0, -1.0, mid-scale"
   print droop_case_lsb leak_p_case_na leak_n_case_na
   if droop_case_lsb > droop_lsb
     let droop_lsb = droop_case_lsb

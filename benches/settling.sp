@@ -5,11 +5,12 @@
 .options rshunt=1e12
 
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
-.param vdin=0.9
+.param vdin=1.0
 
 .include ../build/xschem/sar_bootstrap.spice
 .include ../build/xschem/cdac_array.spice
 .include ../build/xschem/cdac_switch.spice
+.include ../build/xschem/cdac_input_switch.spice
 .include ../build/xschem/cdac_reset.spice
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/ready_loop.spice
@@ -65,10 +66,10 @@ xup1   up1 up1_b bitclk decn rstb vdd 0 sg13g2_dfrbp_1
 xswp1  up1 dn1 bp1 vrefp vcm vrefn vdd 0 cdac_switch
 xswn1  dn1 up1 bn1 vrefp vcm vrefn vdd 0 cdac_switch
 
-* the other plates stay at VCM
+* the other plates stay at VCM, C4's after following the input
 xswp2  0 0 bp2  vrefp vcm vrefn vdd 0 cdac_switch
 xswp3  0 0 bp3  vrefp vcm vrefn vdd 0 cdac_switch
-xswp4  0 0 bp4  vrefp vcm vrefn vdd 0 cdac_switch
+xswp4  0 0 bp4  vrefp vcm vrefn vdd 0 rstl vinp cdac_input_switch
 xswp5  0 0 bp5  vrefp vcm vrefn vdd 0 cdac_switch
 xswp6  0 0 bp6  vrefp vcm vrefn vdd 0 cdac_switch
 xswp7  0 0 bp7  vrefp vcm vrefn vdd 0 cdac_switch
@@ -78,7 +79,7 @@ xswp10 0 0 bp10 vrefp vcm vrefn vdd 0 cdac_switch
 xswp11 0 0 bp11 vrefp vcm vrefn vdd 0 cdac_switch
 xswn2  0 0 bn2  vrefp vcm vrefn vdd 0 cdac_switch
 xswn3  0 0 bn3  vrefp vcm vrefn vdd 0 cdac_switch
-xswn4  0 0 bn4  vrefp vcm vrefn vdd 0 cdac_switch
+xswn4  0 0 bn4  vrefp vcm vrefn vdd 0 rstl vinn cdac_input_switch
 xswn5  0 0 bn5  vrefp vcm vrefn vdd 0 cdac_switch
 xswn6  0 0 bn6  vrefp vcm vrefn vdd 0 cdac_switch
 xswn7  0 0 bn7  vrefp vcm vrefn vdd 0 cdac_switch

@@ -6,6 +6,7 @@
 .include ../build/xschem/sar_bootstrap.spice
 .include ../build/xschem/cdac_array.spice
 .include ../build/xschem/cdac_switch.spice
+.include ../build/xschem/cdac_input_switch.spice
 .include ../build/xschem/cdac_reset.spice
 .param vdd=1.2 vrefp=1.0 vrefn=0 vcm=0.5
 
@@ -52,7 +53,7 @@ xarray  topp topn lsbp lsbn bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bn1 bn
 xswp1   0 0 bp1  vrefp vcm vrefn vdd 0  cdac_switch
 xswp2   0 0 bp2  vrefp vcm vrefn vdd 0  cdac_switch
 xswp3   0 0 bp3  vrefp vcm vrefn vdd 0  cdac_switch
-xswp4   0 0 bp4  vrefp vcm vrefn vdd 0  cdac_switch
+xswp4   0 0 bp4  vrefp vcm vrefn vdd 0  rst inp  cdac_input_switch
 xswp5   0 0 bp5  vrefp vcm vrefn vdd 0  cdac_switch
 xswp6   0 0 bp6  vrefp vcm vrefn vdd 0  cdac_switch
 xswp7   0 0 bp7  vrefp vcm vrefn vdd 0  cdac_switch
@@ -63,7 +64,7 @@ xswp11  0 0 bp11 vrefp vcm vrefn vdd 0  cdac_switch
 xswn1   0 0 bn1  vrefp vcm vrefn vdd 0  cdac_switch
 xswn2   0 0 bn2  vrefp vcm vrefn vdd 0  cdac_switch
 xswn3   0 0 bn3  vrefp vcm vrefn vdd 0  cdac_switch
-xswn4   0 0 bn4  vrefp vcm vrefn vdd 0  cdac_switch
+xswn4   0 0 bn4  vrefp vcm vrefn vdd 0  rst inn  cdac_input_switch
 xswn5   0 0 bn5  vrefp vcm vrefn vdd 0  cdac_switch
 xswn6   0 0 bn6  vrefp vcm vrefn vdd 0  cdac_switch
 xswn7   0 0 bn7  vrefp vcm vrefn vdd 0  cdac_switch

@@ -15,7 +15,7 @@ module logic_tb;
     localparam int  SPLIT_CODE = 12;
     localparam real LSB        = 2.0 / 1024;
     localparam real VCM        = 0.5;
-    localparam real REACH_V    = 0.93;
+    localparam real REACH_V    = 1.0;
     localparam real HIGH_NS    = 200.0;
     localparam real LOW_NS     = 800.0;
     localparam real SETTLE_NS  = 1.0;

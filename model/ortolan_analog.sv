@@ -33,6 +33,7 @@ module ortolan_analog (
     localparam int  PLATE_N   = 14;    // plate_n[k] is node PLATE_N + k
     localparam int  NODE_VCM  = 26;
     localparam int  NODE_VSS  = 27;
+    localparam int  INPUT_CAP = 4;     // its plates follow the inputs while tracking
     localparam real BOLTZMANN = 1.380649e-23;
 
     // Loop timing, which only orders events
@@ -95,8 +96,9 @@ module ortolan_analog (
         coupling[TOP_N][LSB_N]    = 16.0 / 15.0 * unit;
         coupling[LSB_P][TOP_P]    = coupling[TOP_P][LSB_P];
         coupling[LSB_N][TOP_N]    = coupling[TOP_N][LSB_N];
-        coupling[TOP_P][NODE_VSS] = 0.024 * 32 * unit;
-        coupling[TOP_N][NODE_VSS] = 0.024 * 32 * unit;
+        // array wiring, then the sampling switch, comparator and top-level wiring
+        coupling[TOP_P][NODE_VSS] = 0.024 * 32 * unit + 11.0e-15;
+        coupling[TOP_N][NODE_VSS] = 0.024 * 32 * unit + 11.0e-15;
 
         temperature       = 300.15;
         comparator_offset = 0.0;
@@ -337,15 +339,19 @@ module ortolan_analog (
 
     // Bottom plates, one block a capacitor so that a wake touches one pair.
     // Icarus runs each task call as a thread, so the steps of move are
-    // written out here, where most events land.
+    // written out here, where most events land. C4's driver joins its plates
+    // to the inputs while the LSB-node reset is closed and neither reference
+    // is chosen, so the top plates sample the input on C_T less C4.
     for (genvar c = 1; c <= CAPS; c++) begin : g_plate
-        real level_p, level_n, delta_p, delta_n;
+        real  level_p, level_n, delta_p, delta_n;
+        logic on_input;
 
-        always @(UP[c], DN[c]) begin
+        always @(UP[c], DN[c], RSTL, vinp, vinn) begin
             if ((CLK === 1'b0 && !floating[TOP_P]) || (RSTL === 1'b0 && !floating[LSB_P])) open_switches();
 
-            level_p    = (UP[c] === 1'b1 && DN[c] === 1'b0) ? vrefp : (DN[c] === 1'b1 && UP[c] === 1'b0) ? vrefn : vcm;
-            level_n    = (DN[c] === 1'b1 && UP[c] === 1'b0) ? vrefp : (UP[c] === 1'b1 && DN[c] === 1'b0) ? vrefn : vcm;
+            on_input   = c == INPUT_CAP && RSTL === 1'b1 && UP[c] === 1'b0 && DN[c] === 1'b0;
+            level_p    = on_input ? vinp : (UP[c] === 1'b1 && DN[c] === 1'b0) ? vrefp : (DN[c] === 1'b1 && UP[c] === 1'b0) ? vrefn : vcm;
+            level_n    = on_input ? vinn : (DN[c] === 1'b1 && UP[c] === 1'b0) ? vrefp : (UP[c] === 1'b1 && DN[c] === 1'b0) ? vrefn : vcm;
             delta_p    = level_p - plate_p[c];
             delta_n    = level_n - plate_n[c];
             plate_p[c] = level_p;

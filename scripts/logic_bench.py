@@ -20,8 +20,10 @@ MODEL = "model/ortolan_analog.sv"
 RTL = "rtl/sar_logic.sv"
 NETLIST = "build/logic/sar_logic.v"
 
-# The nominal model's top-plate parasitic of 2.4% of C_T scales every code by 1.024
-CODE_GAIN = 1.024
+# Codes per LSB of input on the nominal model: its top plate holds 32 Cu, 2.4% of
+# that as wiring and 11 fF (0.55 Cu) of switch and comparator, 33.318 Cu in all,
+# and samples the input on all but C4's 3 Cu, so (33.318 - 3) / 32.
+CODE_GAIN = 0.94744
 
 # Seeds and comparator noise of each bench run
 RUNS = [

@@ -34,7 +34,7 @@ AC_FREQUENCY = 1e6
 # Records
 AMPLITUDE = 10 ** (-0.5 / 20)          # of the 1.0 V differential peak
 HALVES = 512                           # 256 pairs a code
-RAMP_LIMIT = 0.95
+RAMP_LIMIT = 1.0
 RAMP_STEP_LSB = 1 / 32
 RECORD = 4096
 SIGNAL_BIN = 2039
@@ -173,6 +173,22 @@ def transfer_weights(couplings, step):
         moved = np.linalg.solve(matrix, drive)
         result.append((moved[0] - moved[1]) / sar.LSB)
     return np.array(result)
+
+
+def node_loads(header, netlist, vcm, folder):
+    """{floating node: farads} of the top level's other blocks on the array's nodes."""
+    deck = weight_bench.load_deck(header, netlist, weight_bench.load_instances(), vcm)
+    found = printed(ngspice(deck, "node_loads", folder), r"load_\w+")
+    loads = {name[len("load_"):]: value for name, value in found.items()}
+    if set(loads) != set(FLOATING) or not all(0 <= value < 1e-12 for value in loads.values()):
+        raise BenchError(f"the load run gave no sound capacitance on every floating node: {loads}")
+    return loads
+
+
+def reach(weights, step):
+    """Largest differential input in V that the conversion can balance: the sum of
+    the weights and half the last, referred to the input."""
+    return (np.sum(weights) + weights[-1] / 2) * sar.LSB / sar.input_scale(weights, step)
 
 
 def scaled_mismatch(couplings, units, elements, scale):
@@ -475,7 +491,6 @@ def figures(options, folder, header, netlist, temperature, references, seed, clo
     if options.mismatch_scale != 1:
         _, elements = weight_bench.array_elements(netlist)
         couplings = scaled_mismatch(couplings, weight_bench.unit_capacitances(text), elements, options.mismatch_scale)
-    drawn = transfer_weights(couplings, step)
 
     reference = ngspice(weight_bench.cdac_deck(header, netlist, step), "cdac_transfer", folder, init)
     found = printed(reference, r"(?:fall|rise)\d+")
@@ -483,8 +498,16 @@ def figures(options, folder, header, netlist, temperature, references, seed, clo
         raise BenchError("the CDAC transfer run printed no step for every bottom plate")
     ac_weights = np.array([(found[f"fall{k}"] + found[f"rise{k}"]) / sar.LSB for k in range(1, 12)])
     if options.mismatch_scale == 1:
-        print(f"network_weight_check_lsb = {worst(drawn - ac_weights):.4f}")
+        print(f"network_weight_check_lsb = {worst(transfer_weights(couplings, step) - ac_weights):.4f}")
     print(f"top_capacitance_ff = {totals['topp'] * 1e15:.2f}")
+
+    # the sampling switches, the comparator and the top-level wiring on the same nodes
+    loads = node_loads(header, netlist, references["vcm"], folder)
+    for node, value in loads.items():
+        couplings[(node, "vss")] += value
+        print(f"load_{node}_ff = {value * 1e15:.3f}")
+    drawn = transfer_weights(couplings, step)
+    print(f"reach_v = {reach(drawn, step):.4f}")
     clock.lap("cdac")
 
     # Comparator offset and noise

@@ -11,14 +11,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "conversion.sp"
 INPUTS = 8
-REACH_V = 0.93
+FULL_SCALE_V = 1.0
 SETS = 5
 OFFSET_LSB = 0.37
 
 
-def held_inputs(seed, count=INPUTS, reach=REACH_V):
-    """Differential inputs in volts, uniform within the reach, to 0.1 mV."""
-    values = np.random.default_rng(seed).uniform(-reach, reach, count)
+def held_inputs(seed, count=INPUTS, limit=FULL_SCALE_V):
+    """Differential inputs in volts, uniform over full scale, to 0.1 mV."""
+    values = np.random.default_rng(seed).uniform(-limit, limit, count)
     return [round(float(value), 4) for value in values]
 
 

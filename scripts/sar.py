@@ -9,6 +9,7 @@ LSB = FULL_SCALE / 1024
 DECISIONS = 12
 FULL_CODE = 511.5
 NOMINAL_WEIGHTS = np.array([192, 112, 64, 48, 32, 32, 16, 8, 4, 2, 1], float)
+INPUT_CAP = 4
 
 
 # ------------------------------------------------------------------------------
@@ -25,6 +26,17 @@ def reconstruct(bits, weights=NOMINAL_WEIGHTS):
         raise ValueError(f"weights must be {DECISIONS - 1} finite numbers")
     signs = 2 * bits.astype(float) - 1
     return signs[..., :-1] @ weights + 0.5 * signs[..., -1]
+
+
+def input_scale(weights, step):
+    """Share of the input left on the top plates after sampling. C4's plates follow
+    the inputs while tracking and move to VCM after the sample, which takes C4's
+    step per volt of plate movement off the sampled input. weights in LSB of the
+    top plates, step (VREFP - VREFN) in V."""
+    weights = np.asarray(weights, float)
+    if weights.shape != (DECISIONS - 1,) or not step > 0:
+        raise ValueError(f"need {DECISIONS - 1} weights and a positive reference step")
+    return 1.0 - weights[INPUT_CAP - 1] * LSB / step
 
 
 def finite_pairs(first, second, least, what):

@@ -156,7 +156,9 @@ def report_fit(wave, vdd, samples=None):
     print(f"tracking_gain = {gain:.6f}")
     print(f"tracking_offset_mv = {offset * 1e3:.4f}")
     print(f"delay_ns = {delay * 1e9:.4f}")
-    print(f"sampled_error_lsb = {np.max(np.abs(residue)) / sar.LSB:.4f}")
+    # The held plates carry the input scaled by the fitted gain, so the error is
+    # referred back to the input before it is counted in LSB.
+    print(f"sampled_error_lsb = {np.max(np.abs(residue)) / abs(gain) / sar.LSB:.4f}")
     return edges
 
 

@@ -77,6 +77,12 @@ def model_pairs(true_weights, inputs=PAIR_INPUTS_LSB, code=SKIP_C1):
             for x in inputs]
 
 
+def sampling_scale(true_weights, code, step):
+    """Share of a held input that the top plates carry after the sample. Under C4's
+    own code C4 stays on its reference while tracking and takes nothing off."""
+    return 1.0 if code == sar.INPUT_CAP else sar.input_scale(true_weights, step)
+
+
 def model_msb(true_weights, inputs=PAIR_INPUTS_LSB):
     """The four-pair C1 procedure run on weights taken from the CDAC simulation."""
     return measured_msb(model_pairs(true_weights, inputs))
@@ -481,8 +487,11 @@ def main():
     # Both sets of pairs are reconstructed on the macro's own weights, so a pair
     # that leaves the reach saturates alike in both and only lost charge shows.
     pairs = transistor_pairs(records)
+    scale = sampling_scale(weights, options.code, step)
+    sampled = [x * scale for x in pair_inputs]
+    print(f"input_scale = {scale:.5f}")
     transistor = pair_differences(pairs, options.code, weights)
-    model = pair_differences(model_pairs(weights, pair_inputs, options.code), options.code, weights)
+    model = pair_differences(model_pairs(weights, sampled, options.code), options.code, weights)
     print(f"pair_error_lsb = {np.max(np.abs(transistor - model)):.4f}")
     print(f"weight_transistor_lsb = {np.mean(transistor):.4f}")
     print(f"weight_model_lsb = {np.mean(model):.4f}")
@@ -502,11 +511,12 @@ def main():
     print(f"weight_rtl_model_lsb = {np.mean(rtl_model):.4f}")
     print(f"model_check_lsb = {abs(np.mean(rtl_model) - np.mean(model)):.4f}")
 
-    # An input-referred offset (the comparator's, mainly) that the model procedure leaves out
-    matched, low, high = input_offset(pairs, weights, pair_inputs, options.code)
+    # An offset (the comparator's, mainly) that the model procedure leaves out,
+    # found on the top plates and printed referred to the input
+    matched, low, high = input_offset(pairs, weights, sampled, options.code)
     print(f"offset_halves_matched = {matched}")
-    print(f"input_offset_lsb = {(low + high) / 2:.4f}")
-    print(f"input_offset_span_lsb = {high - low:.4f}")
+    print(f"input_offset_lsb = {(low + high) / 2 / scale:.4f}")
+    print(f"input_offset_span_lsb = {(high - low) / scale:.4f}")
 
     # The specification's row: nominal weights, as a tester without the CDAC run would reconstruct
     if options.code == SKIP_C1 and options.held == 0.0:
@@ -514,7 +524,7 @@ def main():
         model_msb_value = measured_msb(on_model)
         print(f"msb_transistor_lsb = {transistor_msb:.4f}")
         print(f"msb_model_lsb = {model_msb_value:.4f}")
-        print(f"msb_procedure_lsb = {model_msb(weights):.4f}")
+        print(f"msb_procedure_lsb = {model_msb(weights, sampled):.4f}")
         print(f"msb_error_lsb = {abs(transistor_msb - model_msb_value):.4f}")
     print(f"cpu_s = {conversion_post.cpu_seconds(folder):.1f}")
     print(f"analysis_wall_s = {conversion_post.analysis_seconds(folder / 'weight_tran.log'):.1f}")

@@ -16,7 +16,6 @@ xreset RSTL LSBP LSBN VCM VDD VSS cdac_reset
 xswp1  UP1  DN1  BP1  VREFP VCM VREFN VDD VSS cdac_switch
 xswp2  UP2  DN2  BP2  VREFP VCM VREFN VDD VSS cdac_switch
 xswp3  UP3  DN3  BP3  VREFP VCM VREFN VDD VSS cdac_switch
-xswp4  UP4  DN4  BP4  VREFP VCM VREFN VDD VSS cdac_switch
 xswp5  UP5  DN5  BP5  VREFP VCM VREFN VDD VSS cdac_switch
 xswp6  UP6  DN6  BP6  VREFP VCM VREFN VDD VSS cdac_switch
 xswp7  UP7  DN7  BP7  VREFP VCM VREFN VDD VSS cdac_switch
@@ -27,7 +26,6 @@ xswp11 UP11 DN11 BP11 VREFP VCM VREFN VDD VSS cdac_switch
 xswn1  DN1  UP1  BN1  VREFP VCM VREFN VDD VSS cdac_switch
 xswn2  DN2  UP2  BN2  VREFP VCM VREFN VDD VSS cdac_switch
 xswn3  DN3  UP3  BN3  VREFP VCM VREFN VDD VSS cdac_switch
-xswn4  DN4  UP4  BN4  VREFP VCM VREFN VDD VSS cdac_switch
 xswn5  DN5  UP5  BN5  VREFP VCM VREFN VDD VSS cdac_switch
 xswn6  DN6  UP6  BN6  VREFP VCM VREFN VDD VSS cdac_switch
 xswn7  DN7  UP7  BN7  VREFP VCM VREFN VDD VSS cdac_switch
@@ -35,6 +33,11 @@ xswn8  DN8  UP8  BN8  VREFP VCM VREFN VDD VSS cdac_switch
 xswn9  DN9  UP9  BN9  VREFP VCM VREFN VDD VSS cdac_switch
 xswn10 DN10 UP10 BN10 VREFP VCM VREFN VDD VSS cdac_switch
 xswn11 DN11 UP11 BN11 VREFP VCM VREFN VDD VSS cdac_switch
+
+* C4 plates follow the inputs while tracking, which scales the input by
+* (C_T - C4) / C_T and leaves the array's reach beyond full scale
+xswp4  UP4  DN4  BP4  VREFP VCM VREFN VDD VSS RSTL VINP cdac_input_switch
+xswn4  DN4  UP4  BN4  VREFP VCM VREFN VDD VSS RSTL VINN cdac_input_switch
 
 * comparator and asynchronous loop
 xcomp TOPP TOPN CLKC XP XN DECP DECN VDD VSS comparator

@@ -208,7 +208,7 @@ def test_stimuli():
     assert [code for _, _, code in halves[::512]] == list(range(1, 13))
     assert max(value for value, _, _ in halves) == pytest.approx(10 ** (-0.5 / 20))
     ramp = np.array([value for value, _, _ in model_bench.ramp_stimulus()])
-    assert ramp[0] == pytest.approx(-0.95) and ramp[-1] == pytest.approx(0.95)
+    assert ramp[0] == pytest.approx(-1.0) and ramp[-1] == pytest.approx(1.0)
     assert np.max(np.diff(ramp)) <= sar.LSB / 32
     sine = np.array([value for value, _, _ in model_bench.sine_stimulus()])
     spectrum = np.abs(np.fft.rfft(sine))
@@ -240,19 +240,20 @@ def test_missing_codes_fail(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_model_converts_held_inputs_and_test_pairs(tmp_path):
-    """Noiseless nominal array with no top-plate parasitic: every weight is exact, so
-    each conversion reconstructs to its input within half an LSB and a C1 pair
-    differs by twice 192 LSB."""
+    """Noiseless nominal array with no top-plate parasitic: every weight is exact and
+    C4's 3 of the 32 Cu leave the input with the sample, so each conversion
+    reconstructs to 29/32 of its input within half an LSB, full scale included, and
+    a C1 pair differs by twice 192 LSB."""
     network = nominal_network()
     path = tmp_path / "params.txt"
     model_bench.write_parameters(path, network, {**SCALARS, "comparator_offset": 0.0, "comparator_noise": 0.0,
                                                  "temperature": 1e-9})
     image = model_bench.compile_model(tmp_path)
-    inputs = [-0.9 + 0.37 * sar.LSB, -0.31, 0.0004, 0.52, 0.9 - 0.21 * sar.LSB]
+    inputs = [-0.999 + 0.37 * sar.LSB, -0.31, 0.0004, 0.52, 0.999 - 0.21 * sar.LSB]
     stimulus = [(value, 0, 0) for value in inputs] + [(0.1, 1, 12)] * 4 + [(0.1, 1, 3)] * 2
     bits, signs = model_bench.run_model(image, tmp_path, "check", stimulus, path, 1)
     values = sar.reconstruct(bits) * sar.LSB
-    assert values[:5] == pytest.approx(inputs, abs=sar.LSB / 2)
+    assert values[:5] == pytest.approx(np.array(inputs) * 29 / 32, abs=sar.LSB / 2)
     assert signs[5:].tolist() == [False, True, True, False, False, True]
     no_c1 = sar.NOMINAL_WEIGHTS.copy()
     no_c1[0] = 0
@@ -267,3 +268,19 @@ def test_model_refuses_a_garbled_parameter_file(tmp_path):
     image = model_bench.compile_model(tmp_path)
     with pytest.raises(BenchError):
         model_bench.run_model(image, tmp_path, "garbled", [(0.0, 0, 0)], CASES / "model_params_garbled.txt", 1)
+
+
+# ------------------------------------------------------------------------------
+# Reach
+# ------------------------------------------------------------------------------
+
+def test_reach_of_nominal_weights_with_c4_on_the_input():
+    # 511 LSB and half the last, over the 48 LSB that C4 takes off: 511.5 / (1 - 48/512)
+    assert model_bench.reach(sar.NOMINAL_WEIGHTS, 1.0) == pytest.approx(511.5 / 512 / (1 - 48 / 512))
+
+
+def test_reach_follows_c4_and_the_step():
+    lighter = sar.NOMINAL_WEIGHTS.copy()
+    lighter[3] = 24.0
+    assert model_bench.reach(lighter, 1.0) < model_bench.reach(sar.NOMINAL_WEIGHTS, 1.0)
+    assert model_bench.reach(sar.NOMINAL_WEIGHTS, 2.0) < model_bench.reach(sar.NOMINAL_WEIGHTS, 1.0)

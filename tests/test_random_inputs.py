@@ -13,12 +13,13 @@ DECK = """.param lsb={2.0/1024}
 """
 
 
-def test_inputs_are_seeded_and_in_reach():
+def test_inputs_are_seeded_and_within_full_scale():
     first = random_inputs.held_inputs(3)
     assert first == random_inputs.held_inputs(3)
     assert first != random_inputs.held_inputs(4)
     assert len(first) == 8
-    assert max(abs(value) for value in first) <= 0.93
+    assert max(abs(value) for value in first) <= 1.0
+    assert max(abs(value) for value in random_inputs.held_inputs(3, limit=0.5)) <= 0.5
 
 
 def test_deck_takes_the_inputs_in_order():
@@ -60,10 +61,10 @@ def test_offsets_of_each_input():
         random_inputs.deck_with(DECK, inputs, 2, offsets[:7])
 
 
-def test_overrange_deck_keeps_the_conversion_deck():
-    import overrange_deck
-    text = overrange_deck.overrange_deck(DECK, 1)
-    assert text.startswith("* overrange.sp - written by scripts/overrange_deck.py")
+def test_full_scale_deck_keeps_the_conversion_deck():
+    import full_scale_deck
+    text = full_scale_deck.full_scale_deck(DECK, 1)
+    assert text.startswith("* full_scale.sp - written by scripts/full_scale_deck.py")
     assert ".param vd3={+0.6600+0.37*lsb}  vd4={+1.0000+0*lsb}" in text
     assert ".param vd5={-0.9300+0.37*lsb}  vd6={-1.0000+0*lsb}" in text
     assert ".param vd0={0.37*lsb}" in text

@@ -108,3 +108,23 @@ def test_wrdata_columns_are_checked(tmp_path):
     empty.write_text("")
     with pytest.raises(ValueError):
         sar.read_wrdata(empty, ["v(a)"])
+
+
+# ------------------------------------------------------------------------------
+# Input scale
+# ------------------------------------------------------------------------------
+
+def test_input_scale_takes_c4_off():
+    # C4's 48 LSB of a 1.0 V step: 48 / 512 of a volt moved on its plates
+    assert sar.input_scale(sar.NOMINAL_WEIGHTS, 1.0) == pytest.approx(1 - 48 / 512)
+    assert sar.input_scale(sar.NOMINAL_WEIGHTS, 0.5) == pytest.approx(1 - 96 / 512)
+    weights = sar.NOMINAL_WEIGHTS.copy()
+    weights[2] = 0.0
+    assert sar.input_scale(weights, 1.0) == pytest.approx(1 - 48 / 512)
+
+
+def test_input_scale_needs_eleven_weights_and_a_step():
+    with pytest.raises(ValueError):
+        sar.input_scale(sar.NOMINAL_WEIGHTS[:10], 1.0)
+    with pytest.raises(ValueError):
+        sar.input_scale(sar.NOMINAL_WEIGHTS, 0.0)

@@ -118,7 +118,7 @@ def expected_error(edges, phase, errors):
     for index, value in errors.items():
         error[index] = value
     residue = error - basis @ np.linalg.lstsq(basis, error, rcond=None)[0]
-    return np.max(np.abs(residue)) / sar.LSB
+    return np.max(np.abs(residue)) / GAIN / sar.LSB
 
 
 def run_script(folder):

@@ -181,7 +181,7 @@ def test_script_prints_delay_error_and_stress(tmp_path):
     figures = printed(result.stdout)
     assert figures["samples"] == 40
     assert figures["delay_ns"] == pytest.approx(DELAY * 1e9, abs=0.01)
-    assert figures["sampled_error_lsb"] == pytest.approx(1.0, rel=0.1)
+    assert figures["sampled_error_lsb"] == pytest.approx(1.0 / GAIN, rel=0.1)
     assert figures["stress_vdd"] == pytest.approx(PEAK_GATE / VDD + 1, rel=1e-3)
     assert "worst device: xbo.M2, vgd 2.3500 V" in result.stdout
 

@@ -279,3 +279,9 @@ def test_capacitances_of_a_show_table():
 def test_garbled_show_table_fails():
     with pytest.raises(ValueError):
         weight_bench.show_capacitances(SHOW_TABLE.replace("3.8656e-13", ""))
+
+
+def test_sampling_scale_spares_c4_own_code():
+    assert weight_bench.sampling_scale(sar.NOMINAL_WEIGHTS, 4, 1.0) == 1.0
+    for code in (1, 3, 5, 12):
+        assert weight_bench.sampling_scale(sar.NOMINAL_WEIGHTS, code, 1.0) == pytest.approx(1 - 48 / 512)
