@@ -19,6 +19,9 @@ SWITCH     := build/layout/sar_bootstrap.gds
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
+# A recipe that fails leaves no half-written target behind
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists logic layout layout-png test signoff conversion whole-circuit random-inputs crossings full-scale large-input mismatch mismatch-offset logic-bench flow clean
 
 all: netlists logic layout

@@ -78,10 +78,12 @@ digitise its weight.
        weights: 0.23 to 0.48 LSB in all fifteen runs (signoff sim of
        2026-12-24 on 6eae270; doc/notes/model-linearity.md, section 7).
    * - 6
-     - Top-plate parasitic shrinks the reach
-     - moderate
-     - Bench inputs kept within +-0.93 V.
-     - Conversion bench prints reach_v from the fitted gain.
+     - Top-plate load shrinks the reach below full scale
+     - serious
+     - C4's plates follow the inputs while tracking, so the input is sampled
+       on C_T less C4.
+     - Project row reach, at least 1.0 V at every corner
+       (doc/notes/full-scale-reach.md).
    * - 7
      - Droop at fast through an off sampling switch
      - serious

@@ -7,7 +7,8 @@ for IHP SG13G2 at 1.2 V. The input is sampled on the top plates of a split-capac
 bootstrapped switches. A StrongARM comparator with return-to-zero decision gates decides on the
 top-plate difference, and an asynchronous loop clocks twelve bit cycles after each falling CLK
 edge. Eleven capacitors with sub-binary weights give twelve decisions, so a decision that a later
-cycle can still correct does not need full settling.
+cycle can still correct does not need full settling. The plates of one capacitor, C4, follow the
+inputs while tracking, so the array reaches beyond the 2.0 Vpp full scale.
 
 The macro outputs the twelve raw decisions. Codes are reconstructed outside the macro, with
 nominal weights or with weights that a production tester measures in the test mode and stores.
@@ -19,8 +20,8 @@ The measured weights correct an array that is not matched to 10 bits.
  VINN ──[sar_bootstrap]── TOPN ──┤  (C1..C11,   ├──>│ comparator ├──────────>│ ready_loop ├───────┐
                                  │   Ca, dummy) │   └─────▲──────┘           └─────▲──────┘       │
                   22 bottom plates ▲  LSBP/LSBN ▲         │ CLKC       DECP        │ CONV_EN      │
-            cdac_switch x22 ───────┘ cdac_reset ┘         └────────────────────────┴──── sar_logic ┘
-            (VREFP / VCM / VREFN)                           CLK RST_N TEST_EN TEST_CAP ──> DOUT DONE TEST_SIGN
+  cdac_switch, cdac_input_switch ──┘ cdac_reset ┘         └────────────────────────┴──── sar_logic ┘
+            (VREFP / VCM / VREFN, C4 also VIN)              CLK RST_N TEST_EN TEST_CAP ──> DOUT DONE TEST_SIGN
 ```
 
 Every block is dynamic and draws no static current. The macro contains no feedback amplifier and
@@ -82,14 +83,14 @@ host can read them at any time in the long CLK-low time, but not during tracking
 | CLK low time | 0.8 | | us |
 
 The supply power at a rate f is the energy per conversion times f plus the static power. The table
-below gives both from the whole-circuit conversion run at each corner (CI of 9898203 on 2026-12-24, schematic
-blocks with the extracted array), and the figure plots them against the rate.
+below gives both from the whole-circuit conversion run at each corner (signoff sim of 2026-12-25 on
+a463808, schematic blocks with the extracted array), and the figure plots them against the rate.
 
 | Corner | Energy per conversion | Static power | Power at 10 kS/s | Power at 100 kS/s |
 |---|---|---|---|---|
-| tt | 22.0 pJ | 0.046 uW | 0.266 uW | 2.258 uW |
-| slow | 16.9 pJ | 0.005 uW | 0.176 uW | 1.708 uW |
-| fast | 28.9 pJ | 1.323 uW | 1.613 uW | 4.218 uW |
+| tt | 22.2 pJ | 0.046 uW | 0.268 uW | 2.280 uW |
+| slow | 17.2 pJ | 0.005 uW | 0.179 uW | 1.739 uW |
+| fast | 29.1 pJ | 1.331 uW | 1.622 uW | 4.242 uW |
 
 The project row power_10k holds the power at 10 kS/s to 1.5 uW at tt. At fast the static power is
 the kit's leakage at 70 C and sets the floor of the range.
@@ -98,9 +99,10 @@ the kit's leakage at 70 C and sets the floor of the range.
 
 Through a 50 us tracking time the boot capacitor of the sampling switch leaks. The tracking bench
 at 10 kS/s (CLK high for 50 us, 4.29 kHz full-scale sine, schematic switch) gives a sampled error
-of 0.042, 0.091 and 0.288 LSB at tt, slow and fast after a fit of gain, offset and delay, with the
-boot voltage down to 0.845 V at fast. The fit takes up a delay of 45 ns at fast, and with the
-delay held at 0 to 5 ns the fast error is 0.73 to 0.80 LSB, so tracking through 50 us is not yet
+of 0.032, 0.083 and 0.260 LSB at tt, slow and fast after a fit of gain, offset and delay, with the
+boot voltage down to 0.841 V at fast (signoff sim of 2026-12-25). The fit takes up a delay of 47 ns
+at fast, and with the delay held at 0 to 5 ns the fast error was 0.73 to 0.80 LSB in a hand run of
+2026-12-24, before C4's plates followed the inputs, so tracking through 50 us is not yet
 shown at fast (row tracking_long_delay, doc/notes/sampling-switch-layout.md).
 
 DOUT and TEST_SIGN are valid from the rising edge of DONE until CLK rises. DOUT reads zero 0.3
@@ -128,9 +130,10 @@ RSTL, CONV_EN and BITCLK are internal nodes, drawn to show the order of events.
 
 ### 4.1 Conversion
 
-While CLK is high, the top plates follow the inputs, every bottom plate is at VCM and the LSB-side
-nodes are held at VCM. The falling CLK edge opens the bootstrapped switches. Two kit delay cells
-later the LSB-node reset opens, and two more later CONV_EN rises. The loop then raises CLKC and
+While CLK is high, the top plates follow the inputs, C4's bottom plates follow them too (each
+side its own input), every other bottom plate is at VCM and the LSB-side nodes are held at VCM.
+The falling CLK edge opens the bootstrapped switches. Two kit delay cells later the LSB-node reset
+opens and C4's plates move from the inputs to VCM, and two more later CONV_EN rises. The loop then raises CLKC and
 the comparator decides. Its decision gates raise DECP or DECN, never both, and both return to
 zero while CLKC is low. Ready is the NAND of the inverted DECP and DECN, and BITCLK follows it
 through a long-channel inverter and a driver. BITCLK advances a thermometer of finished cycles,
@@ -151,16 +154,25 @@ After reset no conversion starts before a falling CLK edge, so the plates are ne
 unsampled. CLK must be low for at least 300 ns after VDD is up, so that the boot capacitors are
 charged before the first sample. They charge only while CLK is low.
 
-The nominal weights are given below in LSB of 1.953 mV. The value of a conversion is the sum of
-(2 b_k - 1) w_k over the eleven capacitors plus half of (2 b_12 - 1).
+The nominal weights are given below in codes, a code being C11's step. The value of a conversion
+is the sum of (2 b_k - 1) w_k over the eleven capacitors plus half of (2 b_12 - 1).
 
 | Decision | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Capacitor (Cu) | 12 | 7 | 4 | 3 | 2 | 2 | 1 | 8 | 4 | 2 | 1 | none |
-| Weight (LSB) | 192 | 112 | 64 | 48 | 32 | 32 | 16 | 8 | 4 | 2 | 1 | 0.5 |
+| Weight (codes) | 192 | 112 | 64 | 48 | 32 | 32 | 16 | 8 | 4 | 2 | 1 | 0.5 |
 
 C8 to C11 sit on the LSB-side node behind the bridge capacitor Ca = 16/15 Cu, with a 1 Cu dummy
 at VCM. Cu is a 3.6 um square cap_cmim of 20 fF, so C_T is about 640 fF a side.
+
+Each step of the array is divided by all of C_T with its load, about 685 fF a side at tt, but C4
+holds no input charge when the sample is taken, so the top plates carry the input scaled by
+C_T less C4 over C_T. A code is therefore about 1.05 LSB of the 2.0 Vpp full scale, and the
+array reaches beyond it. The conversion bench fits 0.953, 0.949 and 0.957 codes a LSB at tt, slow
+and fast, and its line reaches an end code at 1.048, 1.053 and 1.044 V (project row reach, at
+least 1.0 V). A full-scale input spans about 975 codes, and an input at a pin's limit converts
+on the line (section 6.1). With nominal weights the output code is floor(D + 512) (section 5),
+about 24 to 1000 over full scale.
 
 ### 4.2 Weight measurement
 
@@ -171,7 +183,8 @@ with CONV_EN, after the sampling switches and the LSB-node reset have opened, an
 comparison comes one settling window later. The conversion therefore sees the input plus or
 minus the capacitor's weight, and half the difference of a pair's reconstructed values is the
 weight. No bottom plate is ever left floating, so every plate stays between VREFN and VREFP at
-any input.
+any input. Under C4's own code C4 stays on its reference while the input is tracked, so its
+pairs carry the input unscaled, alike in both halves.
 
 The halves run + - - + over two pairs, so the slope of a slow input cancels between pairs.
 TEST_EN and TEST_CAP are taken only at the rising CLK edge that starts a pair, and a change
@@ -194,8 +207,8 @@ The tester measures every weight once and stores the eleven values. For each cod
 
 The first code of the record after TEST_EN or TEST_CAP changes is a positive half. A pair whose
 either half has all twelve decisions equal has left the reach and is dropped. In the model's
-run at -0.5 dBFS this drops about 700 of the 3,072 pairs, most of them under code 12, where the
-other capacitors reach only 319.5 LSB.
+run at -0.5 dBFS this drops about 530 of the 3,072 pairs, most of them under code 12, where the
+other capacitors reach only 319.5 codes.
 
 The weights w_1 to w_11 are solved together from the stored pairs. Each pass starts from the
 last pass's weights (the nominal ones at first) and sets each w_k to the mean over the pairs
@@ -238,34 +251,45 @@ are read and stored beside them.
 ### 6.1 Transistor level
 
 The figures below are from the transistor schematics of every block with the CDAC array drawn and
-extracted. They are from `.ci/run` of 2026-12-24 on a clean clone of commit a99d3e4: the
-whole-circuit rows (code error, conversion time, power with its split by supply, C1 weight), the
-block rows and the array rows (`signoff run signoff/cdac_array.toml`). Rows still open are listed
-in signoff/pending with their reasons.
+extracted. The rows of benches that hold C4's driver (conversion, weight, full scale, settling,
+droop, tracking, input path) are from `signoff sim` runs of 2026-12-25 on commit a463808. The other
+rows are from `.ci/run` of 2026-12-24 on a clean clone of commit 9898203, whose circuits they
+share: the comparator, the loop, the bottom-plate driver and the array alone (`signoff run
+signoff/cdac_array.toml`). Rows still open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
-| Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 0.433, 0.622, 0.611 LSB | conversion |
-| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 150, 345, 90 ns | conversion |
-| Power at 100 kS/s | 15 uW | tt | 2.258 uW (VDD 2.182, VREFP 0.070, VCM 0.006) | conversion |
-| Power at 100 kS/s | none | slow, fast | 1.708 uW, 4.218 uW | conversion |
+| Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 0.433, 0.485, 0.693 LSB | conversion |
+| Reach, input at which the fitted line meets an end code | at least 1.0 V (project) | tt, slow, fast | 1.048, 1.053, 1.044 V | conversion |
+| Code error at the pins' limits, +1.0 V and -1.0 V, against the line through the other codes | 2 LSB (tt), 4 LSB (project) | tt, fast | 0.657, 1.085 LSB | full_scale (make full-scale) |
+| Code error after an input at a pin's limit | 2 LSB (tt), 4 LSB (project) | tt, fast | 0.154, 0.392 LSB | full_scale (make full-scale) |
+| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 151, 343, 90 ns | conversion |
+| Power at 100 kS/s | 15 uW | tt | 2.280 uW (VDD 2.204, VREFP 0.070, VCM 0.006) | conversion |
+| Power at 100 kS/s | none | slow, fast | 1.739 uW, 4.242 uW | conversion |
 | C1 weight, transistors against the model | 0.5 LSB | tt, slow, fast | 183.518, 184.135, 182.772 LSB on both | weight |
 | LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.000, 0.000, 0.000 LSB | cdac_weights |
 | Code error of an ideal conversion on the extracted weights, +-0.93 V sweep, nominal reconstruction after best fit | 1.5 LSB (project) | tt, slow, fast | 0.541, 0.538, 0.552 LSB | cdac_weights |
-| MSB settling within the loop delay | 0.5 LSB | slow | 0.0225 LSB | settling |
-| Top-plate droop from the sampling edge through a conversion | 0.5 LSB | fast | 0.269 LSB | droop |
-| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.031, 0.081, 0.084 LSB | tracking |
-| Fitted aperture delay | 3 ns | tt, slow, fast | 0.89, 2.14, 0.90 ns | tracking |
+| MSB settling within the loop delay, full-scale input | 0.5 LSB | slow | 0.0257 LSB | settling |
+| Top-plate droop from the sampling edge through a conversion, inputs at the pins' limits | 0.5 LSB | fast | 0.221 LSB | droop |
+| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.042, 0.061, 0.094 LSB | tracking |
+| Fitted aperture delay | 3 ns | tt, slow, fast | 0.82, 2.16, 0.93 ns | tracking |
 | Largest bootstrap terminal-pair voltage | 1.1 VDD | tt, slow, fast | 1.073, 1.060, 1.056 VDD | tracking |
+| C4's plate within 0.1 mV of the input after tracking starts | 20 ns (project) | tt, slow, fast | 1.44, 1.65, 1.21 ns | input_switch |
+| Supply current of C4's driver while tracking | 50 nA (project) | tt, slow, fast | 0.18, 0.36, 5.8 nA | input_switch |
 | Comparator noise, estimate from .noise | 300 uV | tt, slow, fast | 213, 162, 277 uV | comparator_noise |
 | DECP settled before its latch's gate made_q[k] | at least 0.3 ns | tt, slow, fast | 0.69, 1.02, 0.52 ns | comparator_loop |
 | DECP still valid after made_q[k] rises | at least 0.3 ns | tt, slow, fast | 1.14, 1.94, 0.74 ns | comparator_loop |
 | CLKC edges other than one rise and one fall a cycle, 0.5 ns BITCLK pulses | 0 | tt, slow, fast | 0, 0, 0 | ready_loop |
 | VREFP current, UP and DN both high | 10 nA | tt, slow, fast | 0.00013, 0.000015, 0.0035 nA | switch |
 
+The sampled error is referred to the input through the fitted gain of the held plates, 0.910 at
+every corner, which C4's move to VCM sets. C4's plate follows the input
+with a lag of 0.06, 0.56 and 0.02 mV on the steepest part of the sine, of which the sample takes
+about a tenth.
+
 The comparator and the loop draw about 440 fJ and 619 fJ a cycle at tt (comparator_loop bench),
-about 1.3 uW together at 100 kS/s. The C1 weight is 183.5 LSB at tt against the nominal
-192 LSB, on the macro's weights: the array's wiring adds to C_T (its top-plate parasitic alone
+about 1.3 uW together at 100 kS/s. The C1 weight is 183.5 LSB of the top plates at tt against
+the nominal 192, on the macro's weights: the array's wiring adds to C_T (its top-plate parasitic alone
 is 2.4% of C_T at tt), and the sampling switches, the comparator and the top-level wiring add
 10.9 fF to each top plate (weight bench, load_topp_ff). The weight row reconstructs with nominal weights, as a tester would
 before calibration. The model's four pairs are taken by the real-number model around the same
@@ -273,8 +297,8 @@ logic, noiseless as the transistor transient is, on the run's own capacitances a
 comparator's offset at the corner. At every corner the model's C1 weight equals the
 transistors' (0.000 LSB apart); the halves were not compared one by one.
 
-On four mismatch samples at tt (benches/mismatch.toml, schematic blocks with the extracted array)
-the C1 weight on transistors was 191.625, 191.750, 191.750 and 191.500 LSB against 190.750, 191.375,
+On four mismatch samples at tt (benches/mismatch.toml, schematic blocks with the extracted array,
+runs of 2026-12-23 on the circuit before C4's plates followed the inputs, not run again) the C1 weight on transistors was 191.625, 191.750, 191.750 and 191.500 LSB against 190.750, 191.375,
 191.500 and 190.875 LSB from the model procedure: 0.875, 0.375, 0.250 and 0.625 LSB apart, two of them
 over the row's 0.5 LSB. On each sample's own weights they agree within 0.181 LSB. With an input
 offset of 0.3 to 2.3 LSB for each sample added, which the procedure leaves out, the procedure gives
@@ -291,40 +315,40 @@ reconstructed with nominal weights, errs by 0.54 to 0.55 LSB over a +-0.93 V swe
 ### 6.2 Model
 
 The real-number model (model/ortolan_analog.sv) runs rtl/sar_logic.sv in Icarus and takes, at
-each corner and mismatch sample, the capacitances of the extracted array from an AC run, and the
-comparator's offset and .noise estimate from a run of the comparator alone. The figures below are
-from `signoff sim signoff/ortolan.toml` runs of the model, model_noise, model_noise_800 and
-model_wide benches on 2026-12-24, on the tree of commit 6eae270, with the code boundaries of
-section 5. Each range covers the five fixed-seed samples of the corner. The noise budget and the
-wider mismatch are run at tt only, the latter on the seeds of tt's samples.
+each corner and mismatch sample, the capacitances of the extracted array from an AC run, the load
+of the sampling switches, the comparator and the top-level wiring on the array's nodes from an AC
+run of those blocks, and the comparator's offset and .noise estimate from a run of the comparator
+alone. C4's plates follow the inputs while tracking, as in the circuit, so the model's reach is
+the circuit's: 1.049, 1.053 and 1.044 V at tt, slow and fast. The figures below are from `signoff
+sim signoff/ortolan.toml` runs of the model, model_noise, model_noise_800 and model_wide benches on
+2026-12-25, on the tree of commit a463808, with the code boundaries of section 5. Each range covers
+the five fixed-seed samples of the corner. The rows of the noise budget and of the wider mismatch
+hold at tt, the latter on the seeds of tt's samples.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Corrected DNL | 0.7 LSB | 0.29 to 0.48 LSB | 0.23 to 0.41 LSB | 0.23 to 0.45 LSB |
-| Corrected INL | 1.0 LSB | 0.30 to 0.52 LSB | 0.31 to 0.56 LSB | 0.32 to 0.54 LSB |
-| SNDR after weight measurement, 49.8 kHz | 57 dB | 59.65 to 60.62 dB | 59.89 to 60.84 dB | 59.34 to 60.25 dB |
-| SNDR with nominal weights | none | 59.65 to 60.61 dB | 59.89 to 60.84 dB | 59.34 to 60.25 dB |
-| DNL, INL with nominal weights | none | 0.29 to 0.45, 0.30 to 0.52 LSB | 0.23 to 0.41, 0.31 to 0.56 LSB | 0.23 to 0.45, 0.32 to 0.54 LSB |
-| Weight estimate against the array's AC weights | 0.25 LSB (project) | 0.041 to 0.078 LSB | 0.035 to 0.060 LSB | 0.031 to 0.070 LSB |
+| Corrected DNL | 0.7 LSB | 0.20 to 0.58 LSB | 0.20 to 0.42 LSB | 0.29 to 0.50 LSB |
+| Corrected INL | 1.0 LSB | 0.27 to 0.55 LSB | 0.29 to 0.50 LSB | 0.31 to 0.55 LSB |
+| SNDR after weight measurement, 49.8 kHz | 57 dB | 58.87 to 59.98 dB | 59.14 to 60.05 dB | 58.66 to 59.50 dB |
+| SNDR with nominal weights | none | 58.87 to 59.98 dB | 59.14 to 60.05 dB | 58.66 to 59.50 dB |
+| DNL, INL with nominal weights | none | 0.22 to 0.58, 0.27 to 0.55 LSB | 0.20 to 0.42, 0.29 to 0.50 LSB | 0.29 to 0.50, 0.31 to 0.55 LSB |
+| Weight estimate against the array's AC weights | 0.25 LSB (project) | 0.020 to 0.036 LSB | 0.014 to 0.064 LSB | 0.033 to 0.065 LSB |
 | Comparator offset at the samples | none | -1.75 to 4.40 mV | -1.85 to 4.13 mV | -1.94 to 7.29 mV |
-| SNDR with 750 uV comparator noise, array without mismatch | below 57 dB (project) | 57.42 dB (not met) | not run | not run |
-| SNDR with 800 uV comparator noise, array without mismatch | below 57 dB (project) | 56.99 dB | not run | not run |
-| Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 0.48 to 0.68, 0.65 to 0.87 LSB | not run | not run |
-| Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 56.90 to 58.96 (not met in 1 of 5), 52.79 to 57.69 dB | not run | not run |
+| SNDR with 750 uV comparator noise, array without mismatch | below 57 dB (project) | 56.42 dB | 56.43 dB | 56.41 dB |
+| SNDR with 800 uV comparator noise, array without mismatch | below 57 dB (project) | 56.17 dB | 56.13 dB | 56.06 dB |
+| Mismatch four times the kit's: corrected DNL, INL | 0.7, 1.0 LSB (project) | 0.52 to 0.97, 0.75 to 1.27 LSB (not met in 1 of 5) | 0.48 to 0.65, 0.70 to 0.90 LSB | 0.49 to 0.85, 0.73 to 1.29 LSB |
+| Mismatch four times the kit's: SNDR corrected, nominal | 57 dB (project), none | 54.82 to 57.95 (not met in 2 of 5), 51.89 to 56.65 dB | 56.28 to 58.13, 51.92 to 56.76 dB | 54.59 to 57.86, 51.89 to 56.63 dB |
 
 The kit's MIM mismatch is about 0.28% a unit, so on this array the correction mainly moves the
-code boundaries: with the whole part of the corrected value as the code, five of the fifteen runs
-missed a code (1.00 to 1.13 LSB), because a measured weight moved a run of values across a whole
-value (doc/notes/model-linearity.md, sections 6 and 7). With the boundaries of section 5 every
-run meets the row. With four times the kit's mismatch the correction lifts the SNDR by up to
-5.2 dB, and in one array of five the boundaries that take its missing codes away cost 1.4 dB, so
-its SNDR falls 0.10 dB short of 57 dB. The budget's arithmetic puts the comparator's edge at
-750 uV; in the model 750 uV gives 57.42 dB on the array without mismatch and 56.55 to 57.02 dB on
-the five samples, and 800 uV gives 56.99 dB.
-
-The model's top nodes hold the extracted array's own capacitance (678 fF at tt). The comparator's
-input capacitance, the switch junctions and the top-level wire loads are not in it, so the model's
-reach is slightly wider than the circuit's.
+code boundaries: with the whole part of the corrected value as the code, a measured weight can
+move a run of values across a whole value and miss a code (doc/notes/model-linearity.md,
+sections 6 and 7). With the boundaries of section 5 every run meets the row. A full-scale sine
+spans 0.954 codes a LSB at tt, which costs about 0.8 dB of SNDR against the earlier circuit, whose
+shorter reach gave 1.046. With four times the kit's mismatch the correction lifts the SNDR by up to
+5.4 dB at tt. In sample 5 each C1 transition leaves two values that an ideal ramp reaches over less than
+0.2 LSB, the boundaries make each a code, and DNL, INL and SNDR miss there
+(doc/notes/model-linearity.md, section 8). The budget's arithmetic puts the comparator's edge at
+750 uV, and 750 uV now brings the SNDR below 57 dB.
 
 The plots below are from the tt run of mismatch sample 1 of those runs (scripts/plots.py).
 
@@ -356,7 +380,8 @@ The CDAC array is drawn in layout/cdac_array.tcl.
 |---|---|
 | sar_bootstrap | bootstrapped NMOS switch, an input-side device and a stacked plate-side pair with the middle node held at VCM in hold; sequenced turn-on and turn-off; 16 um square boot capacitor; 21 MOSFETs |
 | cdac_array | both sides of the CDAC, every unit its own cap_cmim, drawn in layout/cdac_array.tcl (147.5 um by 60.6 um, common-centroid by capacitor, ring of 48 dummies) and simulated from its extraction |
-| cdac_switch | bottom-plate driver to VREFP, VCM and VREFN with interlocked gates, VCM with UP and DN both high, 14 MOSFETs, 22 instances |
+| cdac_switch | bottom-plate driver to VREFP, VCM and VREFN with interlocked gates, VCM with UP and DN both high, 14 MOSFETs, 20 instances |
+| cdac_input_switch | the same driver for C4, with a transmission gate to its side's input while RSTL is high and neither UP nor DN, the VCM switch held off meanwhile, 28 MOSFETs, 2 instances |
 | cdac_reset | VCM switches of the two LSB-side nodes |
 | comparator | PMOS-input StrongARM latch with return-to-zero decision gates, 32 MOSFETs |
 | ready_loop | NAND ready detector on the inverted decisions, BITCLK driver, start register and seven-inverter delay chain on kit MIM capacitors, CLKC gate, 70 MOSFETs |

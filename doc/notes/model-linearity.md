@@ -301,3 +301,63 @@ twice, a boundary half an LSB off, a doubled SLACK, a doubled INL weight or halv
 the first pass, and a second pass without the width term are caught; a first-pass width error
 taken against 2 instead of 1 and a halved INL weight are not, because the second pass alone gives
 the same codes on these cases.
+
+## 8. Model with C4 on the inputs and the top-plate loads
+
+Since C4's plates follow the inputs while tracking (doc/notes/full-scale-reach.md), the model
+moves them the same way, and the model bench adds the load of the sampling switches, the
+comparator and the top-level wiring to the four floating nodes (10.5 to 11.2 fF on each top
+plate, 0.92 fF on each LSB-side node from the reset switches), measured as the weight bench
+measures it. Its reach is 1.049, 1.053 and 1.044 V at tt, slow and fast, and its ramp runs to
+1.0 V. A full-scale sine now spans 0.954 codes a LSB against 1.046 before, so every SNDR figure
+falls by about 0.8 dB.
+
+### 8.1 Runs
+
+`signoff sim signoff/ortolan.toml model model_noise model_noise_800 model_wide --corner
+tt,slow,fast` on 2026-12-25, on the tree of commit a463808, five samples a corner.
+
+| Corner | Sample | Corrected DNL (LSB) | Corrected INL (LSB) | SNDR (dB) | SNDR, nominal weights (dB) |
+|---|---|---|---|---|---|
+| tt | 1 | 0.20 | 0.27 | 59.98 | 59.98 |
+| tt | 2 | 0.58 | 0.55 | 58.87 | 58.87 |
+| tt | 3 | 0.37 | 0.47 | 59.12 | 59.12 |
+| tt | 4 | 0.37 | 0.39 | 59.64 | 59.64 |
+| tt | 5 | 0.38 | 0.42 | 59.38 | 59.38 |
+| slow | 1 | 0.20 | 0.29 | 60.05 | 60.05 |
+| slow | 2 | 0.42 | 0.50 | 59.19 | 59.18 |
+| slow | 3 | 0.36 | 0.47 | 59.14 | 59.14 |
+| slow | 4 | 0.33 | 0.40 | 60.01 | 60.01 |
+| slow | 5 | 0.23 | 0.39 | 59.70 | 59.70 |
+| fast | 1 | 0.29 | 0.31 | 59.50 | 59.50 |
+| fast | 2 | 0.50 | 0.55 | 58.66 | 58.66 |
+| fast | 3 | 0.38 | 0.48 | 58.89 | 58.89 |
+| fast | 4 | 0.49 | 0.39 | 59.38 | 59.38 |
+| fast | 5 | 0.29 | 0.41 | 59.18 | 59.18 |
+
+calibrated_dnl (0.20 to 0.58 LSB), calibrated_inl (0.27 to 0.55 LSB) and sndr (58.66 to 60.05
+dB) are met in all fifteen runs. With 750 uV of comparator noise the array without mismatch gives
+56.42 dB at tt, so noise_budget is now met, and with 800 uV 56.17 dB.
+
+With every unit's mismatch four times the kit's, at tt:
+
+| Sample | Corrected DNL (LSB) | Corrected INL (LSB) | SNDR (dB) | SNDR, nominal weights (dB) |
+|---|---|---|---|---|
+| 1 | 0.52 | 0.92 | 56.66 | 56.65 |
+| 2 | 0.58 | 0.78 | 57.16 | 51.89 |
+| 3 | 0.64 | 0.90 | 57.43 | 52.04 |
+| 4 | 0.52 | 0.75 | 57.95 | 56.61 |
+| 5 | 0.97 | 1.27 | 54.82 | 54.82 |
+
+### 8.2 Sample 5 of the wider mismatch
+
+In sample 5 each C1 transition leaves two values between neighbouring whole values that an
+ideal ramp reaches over only 0.17 and 0.19 LSB of input, and the boundaries make each of them a
+code (DNL -0.83 and -0.81 on the ideal ramp, -0.97 on the model's noisy one). Which grouping the
+two passes of section 7 choose turns on weight differences of 0.02 to 0.03 LSB. The model's
+weights differ from those of section 7 by that much, mostly because the LSB-side node now
+carries the reset switches' 0.92 fF, which makes the LSB side 0.27% lighter. On the ramps of this
+run and of section 7, boundaries from section 7's exact weights give 0.68 and 0.70 LSB, and
+boundaries from this run's exact weights 0.90 and 0.97 LSB. wide_dnl and wide_inl therefore miss
+in sample 5 (pending with this cause), and wide_sndr misses in samples 5 and 1, the latter by the
+0.8 dB that every SNDR figure lost.

@@ -1,26 +1,40 @@
-# Overrange recovery
+# Conversions at the pins' limits
 
 ## 1. Case
 
-The overrange deck is the conversion deck with other held inputs, written by
-scripts/overrange_deck.py into build/overrange, so it keeps that deck's sources, clock, pin
+The full-scale deck is the conversion deck with other held inputs, written by
+scripts/full_scale_deck.py into build/full_scale, so it keeps that deck's sources, clock, pin
 loads, step policy and CPU reading, and cannot drift from it.
-After the start-up conversion it converts the eight differential inputs below. The in-range
-inputs carry the conversion testbench's offset of 0.37 LSB. The inputs of +1.0 V and -1.0 V put
-VINP and VINN at the pins' limits of 0 V and 1.0 V, beyond the reach of about 0.95 V.
+After the start-up conversion it converts the eight differential inputs below. The inputs inside
+the limits carry the conversion testbench's offset of 0.37 LSB. The inputs of +1.0 V and -1.0 V
+put VINP and VINN at the pins' limits of 0 V and 1.0 V, the ends of the 2.0 Vpp full scale.
 
 | Conversion | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
 | Input | +0.40 V | -0.66 V | +0.66 V | +1.0 V | -0.93 V | -1.0 V | +0.93 V | 0 V |
 
-An input beyond the reach must give the end code, with all twelve decisions high above the
-reach and low below it. The six in-range codes are reconstructed with nominal weights and
-fitted with one gain and offset. Every in-range code after the first overrange input must lie
-within the conversion rows' limits of that line, which are 2 LSB at tt and 4 LSB at every
-corner. scripts/overrange_post.py gives both figures, and `make overrange` runs the testbench
-at tt and fast through benches/overrange.toml.
+The six codes inside the limits are reconstructed with nominal weights and fitted with one gain
+and offset. The codes at the limits, and every code after the first of them, must lie within the
+conversion rows' limits of that line, which are 2 LSB at tt and 4 LSB at every corner.
+scripts/full_scale_post.py gives the figures, and `make full-scale` runs the testbench at tt and
+fast through benches/full_scale.toml. Until C4's plates followed the inputs the array's reach
+was about 0.95 V, the inputs at the limits gave the end codes, and the case was run as an
+overrange case, which section 2 records (doc/notes/full-scale-reach.md).
 
-## 2. Results
+### 1.1 Results
+
+`make full-scale` of 2026-12-25 on commit a463808, schematic blocks with the extracted array,
+tt and fast side by side with other runs on the machine.
+
+| Corner | Codes at the limits against the line | After them | Code error inside the limits | Gain (codes a LSB) | Reach | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 0.657 LSB | 0.154 LSB | 0.182 LSB | 0.9532 | 1.048 V | 2,585 s |
+| fast | 1.085 LSB | 0.392 LSB | 0.524 LSB | 0.9562 | 1.045 V | 2,107 s |
+
+Both corners meet the case (rows full_scale_tt, full_scale, full_scale_recovery_tt and
+full_scale_recovery of benches/full_scale.toml), and no input gave an end code.
+
+## 2. Earlier results, beyond the reach
 
 The runs are on schematic blocks with the extracted array and the ready loop with the NAND
 detector and the inverter chain. `make overrange` of 2026-12-24 on commit a89cb2a, with the
