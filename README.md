@@ -49,7 +49,7 @@ reason for every row that is not met.
 | sweep_error, ideal conversion on the extracted array's weights with nominal reconstruction (cdac_array, project) | 1.5 LSB | 0.541, 0.538, 0.552 LSB | met |
 | settling at slow, full-scale input | 0.5 LSB | 0.0257 LSB | met |
 | droop at fast, from the sampling edge through a conversion, inputs at the pins' limits | 0.5 LSB | 0.221 LSB | met |
-| tracking, 50 kHz full-scale sine | 0.5 LSB | 0.042, 0.061, 0.094 LSB | met |
+| tracking, 50 kHz full-scale sine, 500 ohm source, ten samples at eight phases | 0.5 LSB | 0.042, 0.061, 0.094 LSB; other phases of the sine give larger errors | met |
 | input_path_settle, input_path_supply, C4's driver (project) | 20 ns, 50 nA | 1.44, 1.65, 1.21 ns; 0.18, 0.36, 5.8 nA | met |
 | tracking_long, CLK high for 50 us at 10 kS/s, 4.29 kHz full-scale sine (project) | 0.5 LSB | 0.032, 0.083, 0.260 LSB, lowest boot voltage 1.061, 0.993, 0.841 V | met |
 | tracking_long_delay, delay of the same fit (project) | 3 ns | 5.4, 3.8, 47.4 ns | not met: the boot node leaks about 3.3 nA at fast and the fit takes the resulting error as delay (doc/notes/sampling-switch-layout.md) |
@@ -64,7 +64,7 @@ reason for every row that is not met.
 | model_weight_error, estimate against the array's AC weights (project) | 0.25 LSB | 0.020 to 0.036, 0.014 to 0.064, 0.033 to 0.065 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0 failures, 0 unknowns | 0 failures, 0 unknowns | met |
 | flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.093 and 0.176 ns, hold 0.449 and 0.179 ns, 0 violations | met |
-| conversion_time, CONV_EN to DONE (project) | 700 ns | 151, 343, 90 ns | met |
+| conversion_time, falling CLK to DONE (project) | 700 ns | 151, 343, 90 ns | met |
 | startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
 | test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
 | conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,639 and 2,365, 4,006 and 3,907, 2,171 and 2,001 s (eight or more runs sharing eight cores) | not met, out of reach after three recorded attempts (doc/notes/whole-circuit-runs.md, timestep-stops.md, cpu-solver.md) |

@@ -34,7 +34,7 @@ The macro's pins are listed below. Digital pins are 1.2 V CMOS.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VINP, VINN | analog in | differential input, 0 to 1.0 V each about VCM, 2.0 Vpp differential full scale |
+| VINP, VINN | analog in | differential input, 0 to 1.0 V each about VCM, 2.0 Vpp differential full scale, characterised with 500 ohm in series with each input |
 | VREFP, VREFN, VCM | analog in | references, 1.0 V, 0 V and 0.5 V |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | in | sample clock: high tracks, the falling edge samples |
@@ -59,14 +59,15 @@ C1 weighs, so the tester uses code 12.
 ## 3. Timing
 
 The timing requirements and characteristics are listed below. Conversion times are from the
-whole-circuit conversion bench (schematic blocks with the extracted array).
+project's conversion run (signoff sim of 2026-12-25 on a463808, schematic blocks with the
+extracted array).
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | CLK high time (tracking) | 200 | | | ns |
 | CLK low time | 800 | | | ns |
 | Sample rate | | 100 | 100 | kS/s |
-| Falling CLK to DONE (tt, slow, fast) | | 192, 414, 113 | 700 | ns |
+| Falling CLK to DONE (tt, slow, fast) | | 151, 343, 90 | 700 | ns |
 | TEST_EN, TEST_CAP set-up to rising CLK | 100 | | | ns |
 | TEST_EN, TEST_CAP hold after rising CLK | 0 | | | ns |
 | CLK low after VDD is up, before the first sample | 300 | | | ns |
@@ -256,6 +257,10 @@ droop, tracking, input path) are from `signoff sim` runs of 2026-12-25 on commit
 rows are from `.ci/run` of 2026-12-24 on a clean clone of commit 9898203, whose circuits they
 share: the comparator, the loop, the bottom-plate driver and the array alone (`signoff run
 signoff/cdac_array.toml`). Rows still open are listed in signoff/pending with their reasons.
+Inputs are driven through 500 ohm a side and the references through 20 ohm. With a near-ideal
+input source the sampled error at the fast corner rises to 0.43 LSB over 24 phases of the sine,
+close to the 0.5 LSB limit (tracking deck with 1 ohm sources and the sine's phase moved by 15 and
+30 degrees, a hand run of 2026-12-25 on a463808).
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
@@ -263,7 +268,7 @@ signoff/cdac_array.toml`). Rows still open are listed in signoff/pending with th
 | Reach, input at which the fitted line meets an end code | at least 1.0 V (project) | tt, slow, fast | 1.048, 1.053, 1.044 V | conversion |
 | Code error at the pins' limits, +1.0 V and -1.0 V, against the line through the other codes | 2 LSB (tt), 4 LSB (project) | tt, fast | 0.657, 1.085 LSB | full_scale (make full-scale) |
 | Code error after an input at a pin's limit | 2 LSB (tt), 4 LSB (project) | tt, fast | 0.154, 0.392 LSB | full_scale (make full-scale) |
-| Conversion time, CONV_EN to DONE | 700 ns (plan) | tt, slow, fast | 151, 343, 90 ns | conversion |
+| Conversion time, falling CLK to DONE | 700 ns (plan) | tt, slow, fast | 151, 343, 90 ns | conversion |
 | Power at 100 kS/s | 15 uW | tt | 2.280 uW (VDD 2.204, VREFP 0.070, VCM 0.006) | conversion |
 | Power at 100 kS/s | none | slow, fast | 1.739 uW, 4.242 uW | conversion |
 | C1 weight, transistors against the model | 0.5 LSB | tt, slow, fast | 183.518, 184.135, 182.772 LSB on both | weight |
@@ -271,7 +276,7 @@ signoff/cdac_array.toml`). Rows still open are listed in signoff/pending with th
 | Code error of an ideal conversion on the extracted weights, +-0.93 V sweep, nominal reconstruction after best fit | 1.5 LSB (project) | tt, slow, fast | 0.541, 0.538, 0.552 LSB | cdac_weights |
 | MSB settling within the loop delay, full-scale input | 0.5 LSB | slow | 0.0257 LSB | settling |
 | Top-plate droop from the sampling edge through a conversion, inputs at the pins' limits | 0.5 LSB | fast | 0.221 LSB | droop |
-| Sampled error, 50 kHz full-scale sine | 0.5 LSB | tt, slow, fast | 0.042, 0.061, 0.094 LSB | tracking |
+| Sampled error, 50 kHz full-scale sine, 500 ohm source, ten samples at eight phases | 0.5 LSB | tt, slow, fast | 0.042, 0.061, 0.094 LSB; other phases of the sine give larger errors | tracking |
 | Fitted aperture delay | 3 ns | tt, slow, fast | 0.82, 2.16, 0.93 ns | tracking |
 | Largest bootstrap terminal-pair voltage | 1.1 VDD | tt, slow, fast | 1.073, 1.060, 1.056 VDD | tracking |
 | C4's plate within 0.1 mV of the input after tracking starts | 20 ns (project) | tt, slow, fast | 1.44, 1.65, 1.21 ns | input_switch |
