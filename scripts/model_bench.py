@@ -176,13 +176,10 @@ def transfer_weights(couplings, step):
 
 
 def node_loads(header, netlist, vcm, folder):
-    """{floating node: farads} of the top level's other blocks on the array's nodes."""
+    """{floating node: farads} of the top level's other blocks on the array's nodes,
+    measured as the weight bench measures them."""
     deck = weight_bench.load_deck(header, netlist, weight_bench.load_instances(), vcm)
-    found = printed(ngspice(deck, "node_loads", folder), r"load_\w+")
-    loads = {name[len("load_"):]: value for name, value in found.items()}
-    if set(loads) != set(FLOATING) or not all(0 <= value < 1e-12 for value in loads.values()):
-        raise BenchError(f"the load run gave no sound capacitance on every floating node: {loads}")
-    return loads
+    return {node.lower(): value for node, value in weight_bench.node_loads(ngspice(deck, "node_loads", folder)).items()}
 
 
 def reach(weights, step):

@@ -163,10 +163,13 @@ def report_fit(wave, vdd, samples=None):
 
 
 def main(folder):
+    data = Path(folder) / "tracking.dat"
+    if not data.exists():
+        raise FileNotFoundError(f"no waveform file {data}")
     devices = read_devices(netlist_path(folder))
     if not devices:
         raise ValueError(f"{CELL} holds no MOSFET")
-    wave = sar.read_wrdata(Path(folder) / "tracking.dat", wanted_columns(devices))
+    wave = sar.read_wrdata(data, wanted_columns(devices))
     wave = {name.lower(): column for name, column in wave.items()}
     vdd = float(os.environ.get("SIGNOFF_VDD") or wave["v(vdd)"][-1])
 
