@@ -113,15 +113,12 @@ digitise its weight.
      - serious
      - No plate floats (first fix of the finding). The test-mode input is
        held near mid-scale (datasheet, weight measurement).
-     - Weight bench at tt, slow and fast. `make large-input` (outside CI):
-       the earlier 4.2 LSB miss of C1 pairs at +-0.93 V was the bench's
-       charge balance, which left out the other blocks' 10.5 fF on each top
-       plate; no device is wrong and no plate charge carries over. With the
-       load, C1 pairs read 0.114 and 0.000 LSB from charge balance at fast
-       and 0.250 and 0.222 LSB at fast_low, C8 at mid-scale 0.000 LSB, each
-       miss a single decision within a hair of its threshold
-       (doc/notes/large-input-weights.md, schematic blocks with the earlier
-       ready loop, extracted array). Pending (weight_large_input).
+     - Weight bench at tt, slow and fast. `make large-input` (outside CI,
+       2026-12-25, schematic blocks, extracted array): C1 pairs at +-0.93 V
+       read 0.113 and 0.250 LSB from the bench's charge balance at fast and
+       0.225 and 0.250 LSB at fast_low, C8 at mid-scale 0.000 LSB; these
+       runs were not traced (doc/notes/large-input-weights.md). Pending
+       (weight_large_input).
    * - 11
      - Slope bias of a fixed pair order
      - moderate
@@ -362,8 +359,8 @@ digitise its weight.
        flag, with the logic's decode load on the flag.
      - comparator_loop (rows decision_lag and decision_hold, now at made_q):
        set-up 0.69, 1.02 and 0.52 ns and hold 1.14, 1.94 and 0.74 ns at tt,
-       slow and fast, at least 0.52 and 0.74 ns at the crossings
-       (doc/notes/ready-loop.md). The planted BITCLK fault is caught at fast.
+       slow and fast, at least 0.53 and 0.83 ns at the crossings
+       (doc/notes/ready-loop.md, doc/notes/corner-crossings.md). The planted BITCLK fault is caught at fast.
        Whole circuit: conversion and weight in CI at three corners.
    * - 39
      - Settling delay lost in the revised loop: a stateless chain swallows or

@@ -191,11 +191,12 @@ The halves run + - - + over two pairs, so the slope of a slow input cancels betw
 TEST_EN and TEST_CAP are taken only at the rising CLK edge that starts a pair, and a change
 restarts the sequence at the positive half.
 
-On transistors, C1 pairs at held inputs of +0.93 V and -0.93 V read 4.2 to 4.3 LSB away from
-charge balance at the fast corner and at ff, 1.08 V, 70 C, because one decision of the half
-close to the edge of the reach went the other way (benches/large_input.toml, schematic blocks
-with the extracted array, doc/notes/large-input-weights.md). That case is open. The model's
-weight measurement of section 5 does not include it.
+On transistors, C1 pairs at held inputs of +0.93 V and -0.93 V read 0.113 and 0.250 LSB away
+from the bench's charge balance at the fast corner and 0.225 and 0.250 LSB at ff, 1.08 V, 70 C,
+against an aim of 0.1 LSB, each by one or two halves of a pair; C8 at mid-scale agrees bit for
+bit at fast (make large-input of 2026-12-25 on c2f1422, schematic blocks with the extracted
+array, doc/notes/large-input-weights.md). That case is open. The model's weight measurement of
+section 5 does not include it.
 
 ## 5. Calibration procedure
 

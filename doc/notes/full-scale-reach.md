@@ -61,6 +61,10 @@ adds the load of the sampling switches, the comparator and the top-level
 wiring to the array's top nodes, measured as the weight bench measures it, so
 the model's reach is the circuit's.
 
+The drawn array is unchanged: C4 keeps its units and wiring, and the new path
+is in C4's bottom-plate driver, which, like the other drivers, is a schematic
+cell. The extracted array of CI is therefore the same extraction as before.
+
 ## Results
 
 Block benches and the whole circuit, `signoff sim` of 2026-12-25 on commit
@@ -86,3 +90,8 @@ input 1.44, 1.65 and 1.21 ns after tracking starts, and draws 0.18, 0.36 and
 5.8 nA while tracking (input_switch bench). The model's corrected DNL, INL and
 SNDR stay met in all fifteen runs (doc/notes/model-linearity.md, section 8).
 
+
+At the crossings of supply, temperature and passives (`make crossings` of
+2026-12-25 on commit c2f1422) the model's reach is 1.044 to 1.053 V over
+five mismatch samples at each crossing, following the capacitor corner, and
+every block row holds (doc/notes/corner-crossings.md).

@@ -204,7 +204,7 @@ What the trace shows:
   an AC run of the load deck at fast_low gives 10.52 fF at 0.5 V, 12.37 fF at 0.8 V and 13.65 fF
   at 0.95 V, and the same figures at fast. The rest is a drift of about 0.01 LSB each 10 ns
   cycle, which the hold droop of the sampling switch gives; the droop bench reads 0.275 LSB over
-  a conversion at fast_low (doc/notes/corner-crossings.md), within its 0.5 LSB row.
+  a conversion at fast_low (crossings run of 2026-12-23), within its 0.5 LSB row.
 - The conversion takes 125 ns from the sampling edge to the last decision at fast_low.
 
 No device is wrong: the bench's charge balance takes the load at VCM as linear and the hold as
@@ -212,3 +212,27 @@ perfect, and at fast_low the two together move an in-reach half near full scale 
 which flips the pairs whose residue lies within that distance of a threshold. A tester's
 estimator drops every pair with a half beyond the reach, so none of these halves reaches a
 stored weight. The 0.1 LSB aim at fast_low stays unmet.
+
+## 9. Runs with C4 following the inputs
+
+Since C4's plates follow the inputs while the input is tracked, a C1 pair holds the input on the
+top-plate capacitance less C4's, so its plates carry the held input scaled by 0.911
+(input_scale, printed by the bench) and the halves lie elsewhere against the reach than in
+sections 1 and 8. `make large-input` was run again on 2026-12-25 on commit c2f1422 (schematic
+blocks, extracted array), beside other whole-circuit runs on an 8-core machine; the CPU times
+are ngspice's own.
+
+| Case | Corner | Transistors | Charge balance | Error | Worst pair | Offset for 8 of 8 halves | CPU time |
+|---|---|---|---|---|---|---|---|
+| C1, +0.93 V | fast | 26.276 LSB | 26.388 LSB | 0.113 LSB | 0.451 LSB | +0.19 LSB | 1,828 s |
+| C1, -0.93 V | fast | 26.614 LSB | 26.864 LSB | 0.250 LSB | 0.500 LSB | -0.41 LSB | 1,796 s |
+| C1, +0.93 V | fast_low | 26.163 LSB | 26.388 LSB | 0.225 LSB | 0.451 LSB | +0.46 LSB | 1,997 s |
+| C1, -0.93 V | fast_low | 26.614 LSB | 26.864 LSB | 0.250 LSB | 0.500 LSB | -0.41 LSB | 2,026 s |
+| C8, mid-scale | fast | 7.606 LSB | 7.606 LSB | 0.000 LSB | 0.000 LSB | +0.03 LSB | 1,940 s |
+
+C8 at mid-scale still agrees bit for bit. The C1 pairs now miss the 0.1 LSB aim at the fast
+corner too, where on 9f82b0e they agreed, by the shift of one to two halves' input of 0.19 to
+0.46 LSB, the same size as the drift traced in section 8. These runs were not traced, so which
+of C4's new path, the top-plate load and the hold droop moves these halves is not known. The
+aim stays unmet at fast and fast_low. The weight row of the macro, at mid-scale, holds at tt,
+slow and fast.
