@@ -413,8 +413,9 @@ digitise its weight.
      - cdac_weights (configuration cdac_array, project row sweep_error):
        0.541, 0.538 and 0.552 LSB at tt, slow and fast against 1.5, weights
        within 0.02 LSB of nominal (doc/notes/array-weights.md). Five seeded
-       random input sets at tt, slow and fast: 0.283 to 0.596 LSB, every run
-       complete (make random-inputs, doc/notes/timestep-stops.md).
+       random input sets within +-1.0 V at tt, slow and fast: 0.394 to
+       0.724 LSB, every run complete (make random-inputs of 2026-12-25,
+       doc/notes/timestep-stops.md).
    * - 44
      - Runs that stop on other inputs
      - serious
@@ -423,5 +424,6 @@ digitise its weight.
        while CLKC is high, beside the 0.2 GHz limit on CONV_EN.
      - make random-inputs: four of ten runs at tt and fast stopped with the
        0.2 GHz limit alone. With the committed deck all fifteen runs of the
-       five sets at tt, slow and fast completed, code error 0.283 to 0.596
-       LSB (doc/notes/timestep-stops.md).
+       five sets within +-1.0 V at tt, slow and fast completed, code error
+       0.394 to 0.724 LSB (make random-inputs of 2026-12-25,
+       doc/notes/timestep-stops.md).

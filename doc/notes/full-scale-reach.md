@@ -95,3 +95,8 @@ At the crossings of supply, temperature and passives (`make crossings` of
 2026-12-25 on commit c2f1422) the model's reach is 1.044 to 1.053 V over
 five mismatch samples at each crossing, following the capacitor corner, and
 every block row holds (doc/notes/corner-crossings.md).
+
+The five seeded random input sets, now drawn within +-1.0 V, completed at tt,
+slow and fast with code errors of 0.394 to 0.724 LSB and reaches of 1.044 to
+1.053 V (`make random-inputs` of 2026-12-25 on commit c2f1422,
+doc/notes/timestep-stops.md).

@@ -285,3 +285,22 @@ completed. Code error after best fit with nominal weights, and CPU-s:
 Every set holds the conversion rows (2 LSB at tt, 4 LSB at every corner),
 with 0.596 LSB at worst, and the longest conversion took 150.6, 344.5 and
 90.0 ns at tt, slow and fast.
+
+Since C4's plates follow the inputs, the array reaches about 1.05 V, and
+scripts/random_inputs.py draws the held inputs within +-1.0 V, the pins'
+full scale. `make random-inputs` on commit c2f1422 (schematic blocks, C4's
+new driver, extracted array), 2026-12-25, six runs side by side on the eight
+cores with other work beside them. Every one of the fifteen runs completed.
+Code error after best fit with nominal weights, and CPU-s:
+
+| Set | tt | slow | fast |
+|---|---|---|---|
+| 1 | 0.631 LSB, 2,250 s | 0.437 LSB, 3,545 s | 0.418 LSB, 1,854 s |
+| 2 | 0.472 LSB, 2,272 s | 0.394 LSB, 3,559 s | 0.724 LSB, 1,839 s |
+| 3 | 0.488 LSB, 2,317 s | 0.529 LSB, 3,599 s | 0.618 LSB, 1,881 s |
+| 4 | 0.656 LSB, 2,268 s | 0.511 LSB, 3,493 s | 0.678 LSB, 1,899 s |
+| 5 | 0.452 LSB, 2,401 s | 0.422 LSB, 3,538 s | 0.545 LSB, 1,917 s |
+
+Every set holds the conversion rows (2 LSB at tt, 4 LSB at every corner),
+with 0.724 LSB at worst, the reach lies between 1.044 and 1.053 V, and the
+longest conversion took 150.6, 344.7 and 90.4 ns at tt, slow and fast.
