@@ -11,6 +11,7 @@ KLAYOUT_PY ?= $(PYTHON_EXE)
 CELLS      := sar_bootstrap cdac_array cdac_switch cdac_input_switch cdac_reset comparator ready_loop
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 LOGIC      := build/logic/sar_logic.spice
+LOGIC_PATH := build/logic/sar_logic_path.spice
 CONFIG     := signoff/ortolan.toml
 KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -35,7 +36,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym)
 	sed -i -e 's/^\*+ /+ /' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
-logic: $(LOGIC)
+logic: $(LOGIC) $(LOGIC_PATH)
 
 build/logic/sar_logic.v: rtl/*.sv flow/synth.tcl
 	@mkdir -p build/logic
@@ -43,6 +44,10 @@ build/logic/sar_logic.v: rtl/*.sv flow/synth.tcl
 
 $(LOGIC): build/logic/sar_logic.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(KIT_CELLS) $@
+
+# CLK to RSTL with its loads, for the benches that time the sampling edges
+$(LOGIC_PATH): $(LOGIC) scripts/logic_path.py
+	$(PYTHON) scripts/logic_path.py $< $(KIT_CELLS) CLK RSTL $@
 
 # Magic exits with 0 after a script error, so the target checks that the GDS was written.
 layout: $(LAYOUT) $(SWITCH)
@@ -102,14 +107,17 @@ random-inputs: all build/.python-packages
 	signoff sim build/random_inputs/random_inputs.toml random_set1 random_set2 random_set3 random_set4 random_set5 \
 	  --corner tt,slow,fast -j $(RANDOM_JOBS) --out build/signoff/random_inputs
 
-# Each block's shortest bench, and the model for the reach of the array with
+# Each block's shortest bench, the sampling with the logic's RSTL on the
+# schematic and the drawn switch, and the model for the reach of the array with
 # its loads, at the crossings of the supply, temperature and passive ranges,
 # outside CI
-CROSSING_BENCHES := comparator_loop comparator_noise switch input_switch tracking settling droop model
+CROSSING_BENCHES := comparator_loop comparator_noise switch input_switch tracking tracking_phases settling droop model
 
 crossings: all build/.python-packages
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow,fast_low,slow_bcs,fast_wcs \
 	  -j 2 --out build/signoff/crossings
+	signoff sim benches/crossings_switch.toml sampling_dc --corner fast_low,slow_bcs,fast_wcs \
+	  -j 2 --out build/signoff/crossings_switch
 
 # Test-mode pairs at large held inputs and on mismatch samples, outside CI
 large-input: all build/.python-packages
