@@ -26,22 +26,29 @@ module sar_logic (
     // Sample clock taps
     // -------------------------------------------------------------------------
 
-    // After the falling CLK edge the sampling switches open first, the LSB-node
-    // reset at the early tap, and the measured capacitor returns to VCM with
-    // CONV_EN at the late tap, so no charge of the measured step is lost.
-    logic [4:0] clock_tap;
-    logic       clk_early;
-    logic       clk_late;
+    // After the falling CLK edge the sampling switches open first; the drawn
+    // switch's gate is down 1.7 to 1.8 ns after CLK at tt, slow and fast. RSTL
+    // opens the LSB-node reset and moves C4's plates from the inputs to VCM, so
+    // it falls at the release tap, eight delay cells after CLK (2.4 ns at fast,
+    // 3.9 ns at slow), once the top plates float. The measured capacitor returns
+    // to VCM with CONV_EN at the start tap, two cells later, so no charge of the
+    // measured step is lost.
+    localparam int RELEASE_TAP = 8;
+    localparam int START_TAP   = RELEASE_TAP + 2;
+
+    logic [START_TAP:0] clock_tap;
+    logic               clk_release;
+    logic               clk_start;
 
     assign clock_tap[0] = CLK;
 
-    for (genvar i = 0; i < 4; i++) begin : g_delay
+    for (genvar i = 0; i < START_TAP; i++) begin : g_delay
         (* keep *)
         sg13g2_dlygate4sd3_1 u_delay (.A(clock_tap[i]), .X(clock_tap[i+1]));
     end
 
-    assign clk_early = clock_tap[2];
-    assign clk_late  = clock_tap[4];
+    assign clk_release = clock_tap[RELEASE_TAP];
+    assign clk_start   = clock_tap[START_TAP];
 
     // -------------------------------------------------------------------------
     // Start-up
@@ -123,7 +130,7 @@ module sar_logic (
 
     always_comb begin
         for (int k = 1; k <= CAPS; k++) begin
-            drive[k]    = test_q && clk_late && (cap_q == k || (k == 1 && cap_q == SPLIT_CODE));
+            drive[k]    = test_q && clk_start && (cap_q == k || (k == 1 && cap_q == SPLIT_CODE));
             switched[k] = made_q[k] && !(k == 1 && test_q && cap_q == SPLIT_CODE);
         end
     end
@@ -146,8 +153,8 @@ module sar_logic (
     (* keep *)
     sg13g2_dlygate4sd3_1 u_done (.A(made_q[CYCLES]), .X(DONE));
 
-    assign RSTL      = clk_early;
-    assign CONV_EN   = armed_q && !CLK && !clk_late && !made_q[CYCLES];
+    assign RSTL      = clk_release;
+    assign CONV_EN   = armed_q && !CLK && !clk_start && !made_q[CYCLES];
     assign TEST_SIGN = sign_q;
 
     always_comb begin
