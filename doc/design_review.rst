@@ -42,8 +42,8 @@ digitise its weight.
      - Superseded by row 25: return-to-zero decision gates, ready from DECP
        or DECN, each decision stored once.
      - See row 25. STA of the routed logic (flow bench, project rows
-       flow_*): setup slack 0.093 and 0.176 ns and hold slack 0.449 and
-       0.179 ns at the slow and fast Liberty corners, DECP into the decision
+       flow_*): setup slack 0.092 and 0.176 ns and hold slack 0.460 and
+       0.183 ns at the slow and fast Liberty corners, DECP into the decision
        latches with 0.3 ns each side.
    * - 2
      - False ready while both StrongARM outputs dip to their common mode
@@ -427,3 +427,10 @@ digitise its weight.
        five sets within +-1.0 V at tt, slow and fast completed, code error
        0.394 to 0.724 LSB (make random-inputs of 2026-12-25,
        doc/notes/timestep-stops.md).
+   * - 45
+     - C4's plates left the inputs before the sampling switches were off
+     - serious
+     - RSTL falls eight delay cells after CLK, CONV_EN two later.
+     - sampling_dc and tracking_phases: 2.096 LSB at fast
+       before, 0.048 to 0.161 LSB over corners and crossings
+       (doc/notes/c4-release.md).

@@ -28,9 +28,12 @@ done outside the macro.
 
 The table below gives the specification's rows and the project's own rows, as the datasheet
 (doc/datasheet.md) does. The transistor figures are from the schematics of every block with the
-CDAC array drawn and extracted (layout/cdac_array.tcl). Rows of benches that hold C4's driver
-(whole circuit, settling, droop, tracking, input path) and the model rows, which cover five
-fixed-seed samples a corner, are from `signoff sim` runs of 2026-12-25 on commit a463808. The
+CDAC array drawn and extracted (layout/cdac_array.tcl). The whole-circuit rows and the two
+sampling benches that take RSTL from the logic (tracking_phases; sampling_dc on the drawn and
+extracted switch) are from `signoff sim` runs of 2026-12-25 on commit 9ce288e. Rows of the other
+benches that hold C4's driver (settling, droop, tracking, input path, make full-scale) and the
+model rows, which cover five fixed-seed samples a corner, are from `signoff sim` runs of
+2026-12-25 on commit a463808, before RSTL moved eight delay cells after CLK. The
 other rows are from `.ci/run` of 2026-12-24 on a clean clone of commit 9898203, whose circuits
 they share: the comparator, the loop, the bottom-plate driver, the array alone (`signoff run
 signoff/cdac_array.toml`), the drawn sampling switch and the logic. signoff/pending gives the
@@ -38,11 +41,11 @@ reason for every row that is not met.
 
 | Row | Limit | Figure (tt, slow, fast) | Status |
 |---|---|---|---|
-| conversion_tt, conversion (code error after best fit, eight held inputs) | 2 LSB, 4 LSB | 0.433, 0.485, 0.693 LSB | met |
+| conversion_tt, conversion (code error after best fit, eight held inputs) | 2 LSB, 4 LSB | 0.433, 0.485, 0.473 LSB | met |
 | reach, input at which the fitted line of the same run meets an end code (project) | at least 1.0 V | 1.048, 1.053, 1.044 V | met |
 | full scale, codes at +1.0 V and -1.0 V against the line through the other codes, and the codes after them (make full-scale, outside CI, tt and fast) | 2 LSB at tt, 4 LSB | 0.657 and 1.085 LSB; after them 0.154 and 0.392 LSB | met |
-| power at 100 kS/s | 15 uW | 2.280 uW at tt (VDD 2.204, VREFP 0.070, VCM 0.006) | met |
-| power_10k, power at 10 kS/s from each run's energy per conversion and static power (project, tt) | 1.5 uW | 0.268 uW at tt (22.2 pJ, 0.046 uW static); 0.179 uW at slow, 1.622 uW at fast with 1.331 uW of leakage | met |
+| power at 100 kS/s | 15 uW | 2.314 uW at tt (VDD 2.238, VREFP 0.070, VCM 0.007) | met |
+| power_10k, power at 10 kS/s from each run's energy per conversion and static power (project, tt) | 1.5 uW | 0.274 uW at tt (22.5 pJ, 0.048 uW static); 0.181 uW at slow, 1.696 uW at fast with 1.400 uW of leakage | met |
 | weight, C1 on transistors against the model | 0.5 LSB | 0.000, 0.000, 0.000 LSB (C1 183.52, 184.14, 182.77 LSB of the top plates on the macro's weights, on both) | met |
 | weight on four mismatch samples at tt (benches/mismatch.toml, outside CI) | 0.5 LSB | 0.875, 0.375, 0.250, 0.625 LSB against the earlier Python procedure (2026-12-23, before C4's plates followed the inputs; not run again) | not met (doc/notes/weight-mismatch.md) |
 | shortfall of the extracted array (cdac_array) | 0.4 LSB | 0.000, 0.000, 0.000 LSB | met |
@@ -50,6 +53,8 @@ reason for every row that is not met.
 | settling at slow, full-scale input | 0.5 LSB | 0.0257 LSB | met |
 | droop at fast, from the sampling edge through a conversion, inputs at the pins' limits | 0.5 LSB | 0.221 LSB | met |
 | tracking, 50 kHz full-scale sine, 500 ohm source, ten samples at eight phases | 0.5 LSB | 0.042, 0.061, 0.094 LSB; other phases of the sine give larger errors | met |
+| tracking_phases, 50 kHz full-scale sine at 24 phases, CLK high 9.45 us, RSTL from the logic (project) | 0.5 LSB | 0.101, 0.074, 0.161 LSB; RSTL 1.91, 2.86, 1.23 ns after the later switch is off | met |
+| sampling_dc, 25 held DC inputs over +-0.99 V on the drawn switch, RSTL from the logic (sar_bootstrap, project) | 0.5 LSB | 0.122, 0.108, 0.130 LSB; RSTL 1.25, 2.10, 0.72 ns after the later switch is off | met |
 | input_path_settle, input_path_supply, C4's driver (project) | 20 ns, 50 nA | 1.44, 1.65, 1.21 ns; 0.18, 0.36, 5.8 nA | met |
 | tracking_long, CLK high for 50 us at 10 kS/s, 4.29 kHz full-scale sine (project) | 0.5 LSB | 0.032, 0.083, 0.260 LSB, lowest boot voltage 1.061, 0.993, 0.841 V | met |
 | tracking_long_delay, delay of the same fit (project) | 3 ns | 5.4, 3.8, 47.4 ns | not met: the boot node leaks about 3.3 nA at fast and the fit takes the resulting error as delay (doc/notes/sampling-switch-layout.md) |
@@ -63,8 +68,8 @@ reason for every row that is not met.
 | wide_dnl, wide_inl, wide_sndr, mismatch four times the kit's (project, tt) | 0.7 LSB, 1.0 LSB, 57 dB | 0.52 to 0.97 LSB, 0.75 to 1.27 LSB, 54.82 to 57.95 dB | not met in sample 5 (DNL, INL, SNDR) and sample 1 (SNDR): in sample 5 the boundaries make a code of each of two values less than 0.2 LSB wide at the C1 transitions (doc/notes/model-linearity.md, section 8) |
 | model_weight_error, estimate against the array's AC weights (project) | 0.25 LSB | 0.020 to 0.036, 0.014 to 0.064, 0.033 to 0.065 LSB | met |
 | logic_bench, logic_reset (Icarus) | 0 failures, 0 unknowns | 0 failures, 0 unknowns | met |
-| flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.093 and 0.176 ns, hold 0.449 and 0.179 ns, 0 violations | met |
-| conversion_time, falling CLK to DONE (project) | 700 ns | 151, 343, 90 ns | met |
+| flow: setup and hold slack at slow and fast, route violations | 0 ns, 0 | setup 0.092 and 0.176 ns, hold 0.460 and 0.183 ns, 0 violations | met |
+| conversion_time, falling CLK to DONE (project) | 700 ns | 153, 346, 92 ns | met |
 | startup, DONE before the first sample (project) | 0 | 0, 0, 0 | met |
 | test_sign_hold, TEST_SIGN edges while DONE is high (project) | 0 | 0, 0, 0 | met |
 | conversion_cpu, weight_cpu, ngspice CPU seconds on one thread (project) | 1,500 s | 2,639 and 2,365, 4,006 and 3,907, 2,171 and 2,001 s (eight or more runs sharing eight cores) | not met, out of reach after three recorded attempts (doc/notes/whole-circuit-runs.md, timestep-stops.md, cpu-solver.md) |

@@ -59,7 +59,7 @@ C1 weighs, so the tester uses code 12.
 ## 3. Timing
 
 The timing requirements and characteristics are listed below. Conversion times are from the
-project's conversion run (signoff sim of 2026-12-25 on a463808, schematic blocks with the
+project's conversion run (signoff sim of 2026-12-25 on 9ce288e, schematic blocks with the
 extracted array).
 
 | Parameter | Min | Typ | Max | Unit |
@@ -67,7 +67,7 @@ extracted array).
 | CLK high time (tracking) | 200 | | | ns |
 | CLK low time | 800 | | | ns |
 | Sample rate | | 100 | 100 | kS/s |
-| Falling CLK to DONE (tt, slow, fast) | | 151, 343, 90 | 700 | ns |
+| Falling CLK to DONE (tt, slow, fast) | | 153, 346, 92 | 700 | ns |
 | TEST_EN, TEST_CAP set-up to rising CLK | 100 | | | ns |
 | TEST_EN, TEST_CAP hold after rising CLK | 0 | | | ns |
 | CLK low after VDD is up, before the first sample | 300 | | | ns |
@@ -85,13 +85,13 @@ host can read them at any time in the long CLK-low time, but not during tracking
 
 The supply power at a rate f is the energy per conversion times f plus the static power. The table
 below gives both from the whole-circuit conversion run at each corner (signoff sim of 2026-12-25 on
-a463808, schematic blocks with the extracted array), and the figure plots them against the rate.
+9ce288e, schematic blocks with the extracted array), and the figure plots them against the rate.
 
 | Corner | Energy per conversion | Static power | Power at 10 kS/s | Power at 100 kS/s |
 |---|---|---|---|---|
-| tt | 22.2 pJ | 0.046 uW | 0.268 uW | 2.280 uW |
-| slow | 17.2 pJ | 0.005 uW | 0.179 uW | 1.739 uW |
-| fast | 29.1 pJ | 1.331 uW | 1.622 uW | 4.242 uW |
+| tt | 22.5 pJ | 0.048 uW | 0.274 uW | 2.314 uW |
+| slow | 17.5 pJ | 0.005 uW | 0.181 uW | 1.760 uW |
+| fast | 29.6 pJ | 1.400 uW | 1.696 uW | 4.358 uW |
 
 The project row power_10k holds the power at 10 kS/s to 1.5 uW at tt. At fast the static power is
 the kit's leakage at 70 C and sets the floor of the range.
@@ -133,8 +133,9 @@ RSTL, CONV_EN and BITCLK are internal nodes, drawn to show the order of events.
 
 While CLK is high, the top plates follow the inputs, C4's bottom plates follow them too (each
 side its own input), every other bottom plate is at VCM and the LSB-side nodes are held at VCM.
-The falling CLK edge opens the bootstrapped switches. Two kit delay cells later the LSB-node reset
-opens and C4's plates move from the inputs to VCM, and two more later CONV_EN rises. The loop then raises CLKC and
+The falling CLK edge opens the bootstrapped switches. Eight kit delay cells later (2.4 to 3.9 ns
+over the corners), once both switches are off, the LSB-node reset opens and C4's plates move from
+the inputs to VCM, and two more later CONV_EN rises. The loop then raises CLKC and
 the comparator decides. Its decision gates raise DECP or DECN, never both, and both return to
 zero while CLKC is low. Ready is the NAND of the inverted DECP and DECN, and BITCLK follows it
 through a long-channel inverter and a driver. BITCLK advances a thermometer of finished cycles,
@@ -169,7 +170,7 @@ at VCM. Cu is a 3.6 um square cap_cmim of 20 fF, so C_T is about 640 fF a side.
 Each step of the array is divided by all of C_T with its load, about 685 fF a side at tt, but C4
 holds no input charge when the sample is taken, so the top plates carry the input scaled by
 C_T less C4 over C_T. A code is therefore about 1.05 LSB of the 2.0 Vpp full scale, and the
-array reaches beyond it. The conversion bench fits 0.953, 0.949 and 0.957 codes a LSB at tt, slow
+array reaches beyond it. The conversion bench fits 0.953, 0.949 and 0.956 codes a LSB at tt, slow
 and fast, and its line reaches an end code at 1.048, 1.053 and 1.044 V (project row reach, at
 least 1.0 V). A full-scale input spans about 975 codes, and an input at a pin's limit converts
 on the line (section 6.1). With nominal weights the output code is floor(D + 512) (section 5),
@@ -253,8 +254,12 @@ are read and stored beside them.
 ### 6.1 Transistor level
 
 The figures below are from the transistor schematics of every block with the CDAC array drawn and
-extracted. The rows of benches that hold C4's driver (conversion, weight, full scale, settling,
-droop, tracking, input path) are from `signoff sim` runs of 2026-12-25 on commit a463808. The other
+extracted; the held-error row also has the sampling switch drawn and extracted. The conversion and
+weight rows and the rows of the two sampling benches that take RSTL from the logic
+(tracking_phases, sampling_dc) are from `signoff sim` runs of 2026-12-25 on commit 9ce288e. The
+rows of the other benches that hold C4's driver (full scale, settling, droop, tracking, input
+path) are from `signoff sim` runs of 2026-12-25 on commit a463808, before RSTL moved eight delay
+cells after CLK; the full-scale bench was not run again on 9ce288e. The other
 rows are from `.ci/run` of 2026-12-24 on a clean clone of commit 9898203, whose circuits they
 share: the comparator, the loop, the bottom-plate driver and the array alone (`signoff run
 signoff/cdac_array.toml`). Rows still open are listed in signoff/pending with their reasons.
@@ -265,19 +270,22 @@ close to the 0.5 LSB limit (tracking deck with 1 ohm sources and the sine's phas
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
-| Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 0.433, 0.485, 0.693 LSB | conversion |
+| Code error after best fit, eight held inputs | 2 LSB (tt), 4 LSB | tt, slow, fast | 0.433, 0.485, 0.473 LSB | conversion |
 | Reach, input at which the fitted line meets an end code | at least 1.0 V (project) | tt, slow, fast | 1.048, 1.053, 1.044 V | conversion |
 | Code error at the pins' limits, +1.0 V and -1.0 V, against the line through the other codes | 2 LSB (tt), 4 LSB (project) | tt, fast | 0.657, 1.085 LSB | full_scale (make full-scale) |
 | Code error after an input at a pin's limit | 2 LSB (tt), 4 LSB (project) | tt, fast | 0.154, 0.392 LSB | full_scale (make full-scale) |
-| Conversion time, falling CLK to DONE | 700 ns (plan) | tt, slow, fast | 151, 343, 90 ns | conversion |
-| Power at 100 kS/s | 15 uW | tt | 2.280 uW (VDD 2.204, VREFP 0.070, VCM 0.006) | conversion |
-| Power at 100 kS/s | none | slow, fast | 1.739 uW, 4.242 uW | conversion |
+| Conversion time, falling CLK to DONE | 700 ns (plan) | tt, slow, fast | 153, 346, 92 ns | conversion |
+| Power at 100 kS/s | 15 uW | tt | 2.314 uW (VDD 2.238, VREFP 0.070, VCM 0.007) | conversion |
+| Power at 100 kS/s | none | slow, fast | 1.760 uW, 4.358 uW | conversion |
 | C1 weight, transistors against the model | 0.5 LSB | tt, slow, fast | 183.518, 184.135, 182.772 LSB on both | weight |
 | LSB-side shortfall of the extracted array | 0.4 LSB | tt, slow, fast | 0.000, 0.000, 0.000 LSB | cdac_weights |
 | Code error of an ideal conversion on the extracted weights, +-0.93 V sweep, nominal reconstruction after best fit | 1.5 LSB (project) | tt, slow, fast | 0.541, 0.538, 0.552 LSB | cdac_weights |
 | MSB settling within the loop delay, full-scale input | 0.5 LSB | slow | 0.0257 LSB | settling |
 | Top-plate droop from the sampling edge through a conversion, inputs at the pins' limits | 0.5 LSB | fast | 0.221 LSB | droop |
 | Sampled error, 50 kHz full-scale sine, 500 ohm source, ten samples at eight phases | 0.5 LSB | tt, slow, fast | 0.042, 0.061, 0.094 LSB; other phases of the sine give larger errors | tracking |
+| Sampled error, 50 kHz full-scale sine at 24 phases, CLK high 9.45 us, 500 ohm source, RSTL from the logic | 0.5 LSB (project) | tt, slow, fast | 0.101, 0.074, 0.161 LSB | tracking_phases |
+| Held error, 25 DC inputs over +-0.99 V, 500 ohm source, RSTL from the logic, drawn and extracted switch | 0.5 LSB (project) | tt, slow, fast | 0.122, 0.108, 0.130 LSB | sampling_dc (signoff/sar_bootstrap.toml) |
+| RSTL's fall after the later sampling switch is off, schematic and drawn switch | none | tt, slow, fast | 1.91, 2.86, 1.23 ns; 1.25, 2.10, 0.72 ns | tracking_phases, sampling_dc |
 | Fitted aperture delay | 3 ns | tt, slow, fast | 0.82, 2.16, 0.93 ns | tracking |
 | Largest bootstrap terminal-pair voltage | 1.1 VDD | tt, slow, fast | 1.073, 1.060, 1.056 VDD | tracking |
 | C4's plate within 0.1 mV of the input after tracking starts | 20 ns (project) | tt, slow, fast | 1.44, 1.65, 1.21 ns | input_switch |
@@ -368,11 +376,11 @@ The conversion control passes its self-checking bench around the model (`make lo
 613 conversions in conversion mode, in test mode with every code, with TEST_EN and TEST_CAP
 changing mid-pair, RST_N during a conversion and CLK rising before a conversion ends) with no
 failure, and its reset test in Icarus leaves no output unknown on the RTL or the Yosys netlist.
-The kit's stock OpenROAD flow (`make flow`, 215 cells) routes it with no violation. Timed at the
+The kit's stock OpenROAD flow (`make flow`, 221 cells) routes it with no violation. Timed at the
 kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, setup
-slack is 0.093 and 0.176 ns and hold slack 0.449 and 0.179 ns. The tightest setup path is DECP
+slack is 0.092 and 0.176 ns and hold slack 0.460 and 0.183 ns. The tightest setup path is DECP
 into a decision latch, with DECP settled 0.3 ns before BITCLK and held 0.3 ns after the latch's
-flag rises, as the decision-margin rows bound it. These are `signoff sim` runs of 2026-12-23.
+flag rises, as the decision-margin rows bound it. These are `signoff sim` runs of 2026-12-25.
 
 ## 7. Layout
 

@@ -48,3 +48,22 @@ corners.
 
 The whole-circuit conversion and weight benches were not run at the
 crossings: each run takes 30 to 67 CPU-minutes at the locked corners.
+
+## Sampling with the logic's RSTL
+
+The two sampling benches that take RSTL from the logic's own path were run at
+the crossings on 2026-12-25 on the circuit with RSTL eight delay cells after
+CLK (tracking_phases with benches/crossings.toml, sampling_dc on the drawn
+switch with benches/crossings_switch.toml; both are in `make crossings`).
+
+| Row | Limit | slow | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| tracking_phases (LSB)            | 0.5  | 0.074 | 0.048 | 0.071 | 0.116 |
+| its release margin (ns)          | none | 2.86  | 2.07  | 2.94  | 1.17  |
+| sampling_dc, drawn switch (LSB)  | 0.5  | 0.108 | 0.078 | 0.113 | 0.074 |
+| its release margin (ns)          | none | 2.10  | 1.42  | 2.19  | 0.57  |
+
+The slow column of sampling_dc is from its configuration's own slow corner
+(signoff/sar_bootstrap.toml). RSTL falls after both switches are off at every
+crossing (doc/notes/c4-release.md).
+

@@ -34,9 +34,9 @@ help, because a unit adds to C_N as much as to the switched sum.
 The bottom-plate driver of C4 (cdac_input_switch) has a transmission gate from
 its side's input to the plates. While the LSB-node reset (RSTL) is high and
 neither UP nor DN is, the gate is closed and the VCM switch is held off, its
-weak pull-up cut so that nothing fights. RSTL falls two delay cells after CLK,
-once the sampling switches have opened, and the plates move from the input to
-VCM with the top plates already floating. The sampled charge is then
+weak pull-up cut so that nothing fights. RSTL falls eight delay cells after
+CLK, once the sampling switches are off, and the plates move from the input to
+VCM with the top plates already floating (design note on C4's release). The sampled charge is then
 (C_N - C4)(VIN - VCM) while every step is still divided by C_N, so every weight
 referred to the input grows by C_N / (C_N - C4), and the reach becomes the
 switched capacitance over C_N - C4 times the step.
@@ -49,12 +49,11 @@ spans about 975 codes. Against codes of exactly 1 LSB that costs about 0.4 dB
 of SNDR, and against the earlier circuit, whose shorter reach gave 1.046 codes
 a LSB, about 0.8 dB.
 
-The move of C4's plates reaches the top plates just before the first
-decision, up to 23 LSB at full scale against the first decision's redundancy
-of 127.5 LSB, and has settled by the second. In the test mode C4's own code
-holds C4 on its reference while tracking. Its pairs then carry the input
-unscaled, alike in both halves, so the pair difference is still twice the
-weight.
+The move of C4's plates, up to 23 LSB at the top plates at full scale, has
+settled before the first decision (design note on C4's release). In the test
+mode C4's own code holds C4 on its reference while tracking. Its pairs then
+carry the input unscaled, alike in both halves, so the pair difference is
+still twice the weight.
 
 The real-number model moves C4's plates the same way, and the model bench
 adds the load of the sampling switches, the comparator and the top-level

@@ -21,15 +21,15 @@ constraints were left as they are.
 
 ## Delay cells without supplies
 
-The five sg13g2_dlygate4sd3_1 cells of the clock taps and of DONE are kept
+The eleven sg13g2_dlygate4sd3_1 cells of the clock taps and of DONE are kept
 from repair by a dont_touch. That also kept the flow from connecting their
 supply pins, and the routed database had them floating. flow/pre_cts.tcl
 lifts the dont_touch before the clock tree and runs global_connect again, and
-flow/post_cts.tcl holds the cells again. All five are tied to VDD and VSS in
-the routed database.
+flow/post_cts.tcl holds the cells again. All eleven are tied to VDD and VSS
+in the routed database (read with OpenROAD from the run below).
 
 ## Runs
 
-`make flow` of 2026-12-23: 215 cells, no detailed-route violation, setup
-slack 0.093 and 0.176 ns and hold slack 0.449 and 0.179 ns at the slow and
-fast Liberty corners with a 5% derate, about 75 CPU-s.
+`make flow` of 2026-12-25: 221 cells, no detailed-route violation, setup
+slack 0.092 and 0.176 ns and hold slack 0.460 and 0.183 ns at the slow and
+fast Liberty corners with a 5% derate, about 130 CPU-s.
