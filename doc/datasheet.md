@@ -264,9 +264,10 @@ rows are from `.ci/run` of 2026-12-24 on a clean clone of commit 9898203, whose 
 share: the comparator, the loop, the bottom-plate driver and the array alone (`signoff run
 signoff/cdac_array.toml`). Rows still open are listed in signoff/pending with their reasons.
 Inputs are driven through 500 ohm a side and the references through 20 ohm. With a near-ideal
-input source the sampled error at the fast corner rises to 0.43 LSB over 24 phases of the sine,
-close to the 0.5 LSB limit (tracking deck with 1 ohm sources and the sine's phase moved by 15 and
-30 degrees, a hand run of 2026-12-25 on a463808).
+input source (1 ohm a side) the sampled error at the fast corner rises to 0.45 LSB over 24 phases
+of the sine with CLK high 200 ns, close to the 0.5 LSB limit, and the held error of the drawn
+switch over DC inputs to 0.44 LSB (the tracking_phases and sampling_dc decks by hand, 2026-12-25
+on 9ce288e).
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
