@@ -54,7 +54,7 @@ reason for every row that is not met.
 | droop at fast, from the sampling edge through a conversion, inputs at the pins' limits | 0.5 LSB | 0.221 LSB | met |
 | tracking, 50 kHz full-scale sine, 500 ohm source, ten samples at eight phases | 0.5 LSB | 0.042, 0.061, 0.094 LSB; other phases of the sine give larger errors | met |
 | tracking_phases, 50 kHz full-scale sine at 24 phases, CLK high 9.45 us, RSTL from the logic (project) | 0.5 LSB | 0.101, 0.074, 0.161 LSB; RSTL 1.91, 2.86, 1.23 ns after the later switch is off | met |
-| sampling_dc, 25 held DC inputs over +-0.99 V on the drawn switch, RSTL from the logic (sar_bootstrap, project) | 0.5 LSB | 0.122, 0.108, 0.130 LSB; RSTL 1.25, 2.10, 0.72 ns after the later switch is off | met |
+| sampling_dc, 25 held DC inputs over +-0.99 V on the drawn switch, RSTL from the logic (sar_bootstrap, project) | 0.5 LSB | 0.122, 0.108, 0.130 LSB; RSTL 1.25, 2.10, 0.72 ns after the later switch is off | met; open in sign-off while the drivers, reset, comparator and logic path in its bench have no layout |
 | input_path_settle, input_path_supply, C4's driver (project) | 20 ns, 50 nA | 1.44, 1.65, 1.21 ns; 0.18, 0.36, 5.8 nA | met |
 | tracking_long, CLK high for 50 us at 10 kS/s, 4.29 kHz full-scale sine (project) | 0.5 LSB | 0.032, 0.083, 0.260 LSB, lowest boot voltage 1.061, 0.993, 0.841 V | met |
 | tracking_long_delay, delay of the same fit (project) | 3 ns | 5.4, 3.8, 47.4 ns | not met: the boot node leaks about 3.3 nA at fast and the fit takes the resulting error as delay (doc/notes/sampling-switch-layout.md) |

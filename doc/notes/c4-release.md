@@ -72,6 +72,11 @@ the two benches alone, signoff sim of 2026-12-25; slow is in the table above):
 The least margin, 0.57 ns, is the drawn switch at fast_wcs, whose gate is
 down 1.87 ns after CLK.
 
+The sampling_dc row is met, but `signoff run signoff/sar_bootstrap.toml`
+holds it open: a row of that drawn-switch configuration must hold on
+extracted netlists alone, and the drivers, reset, comparator and logic path in
+its bench have no layout yet. It stands in signoff/pending with its figures.
+
 C4's move still settles before the first decision. In the first two
 conversions of the conversion bench (hand runs of 2026-12-25, the deck cut to
 2.5 us with C4's plates, RSTL, CONV_EN and CLKC written), RSTL falls 3.0, 4.0
