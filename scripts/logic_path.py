@@ -17,6 +17,9 @@ cell netlist, which gives each cell's pin order.
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from verilog_to_spice import read_cell_pins  # noqa: E402
+
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO"}
 SUPPLIES    = {"VDD", "VSS"}
 
@@ -43,15 +46,6 @@ def read_subckt(path):
         elif keyword.startswith("x") and name is not None:
             cells.append((words[0], words[1:-1], words[-1]))
     raise ValueError(f"{path}: no complete subcircuit")
-
-
-def read_cell_pins(path):
-    pins = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            pins[words[1]] = words[2:]
-    return pins
 
 
 def split_pins(cell, nets, pins):
